@@ -1,0 +1,31 @@
+* cenra noise: the closed buffer, input-referred from 10 Hz to 1 kHz
+
+.include ../spice/cenra_buffer.spice
+
+.param vdd=0.3 iref=10n
+
+vdd vdd 0 {vdd}
+vpd pd 0 0
+
+* reference sink, a kit nmos mirror
+vaux aux 0 {vdd}
+iref_in aux nref {iref}
+xsinkd nref nref 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsinko iref nref 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* the electrode resistance is part of the input-referred figure
+vsrc src 0 dc {vdd/2} ac 1
+rsrc src in 100k
+
+xbuf vdd 0 in out pd iref cenra_buffer
+cload out 0 20p
+
+.control
+noise v(out) vsrc dec 50 5 2k
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise_spectrum
+.endc
+
+.end

@@ -1,0 +1,71 @@
+* cenra open loop: bias and core, the loop closed for dc only
+
+.include ../spice/cenra_buffer.spice
+
+.param vdd=0.3 iref=10n level=0.5 acp=0 acm=1
+
+vdd vdd 0 {vdd}
+vpd pd 0 0
+
+* reference sink, a kit nmos mirror
+vaux aux 0 {vdd}
+iref_in aux nref {iref}
+xsinkd nref nref 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsinko iref nref 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* electrode on inp; inm closed to out through a dc-only path
+vsrc src 0 dc {level*vdd} ac {acp}
+rsrc src inp 100k
+lfb out inm 1e12
+cfb inm acin 1
+vacin acin 0 dc 0 ac {acm}
+
+* the input reference follows the output, as in the buffer
+xbias vdd 0 iref pd out vbi vbg vbb vref cenra_bias
+xota vdd 0 inp inm out pd vbi vbg vbb vref cenra_ota
+cload out 0 20p
+
+.control
+
+* mid-rail: offset, differential and common-mode gain at 10 mHz
+alterparam level=0.5
+reset
+op
+let offset_uv = 1e6*(v(inm) - v(inp))
+print offset_uv
+ac dec 5 0.01 0.1
+let dm = -v(out)/v(acin)
+let dm_db = db(dm[0])
+alterparam acp=1
+reset
+ac dec 5 0.01 0.1
+let cm_db = db(v(out)[0])
+let cmrr_db = ac1.dm_db - cm_db
+print cmrr_db
+alterparam acp=0
+
+* loop gain at each input level
+foreach level 0.1666667 0.5 0.8333333
+  alterparam level=$level
+  reset
+  op
+  let o1_cm_mv = 500*(v(xota.o1p) + v(xota.o1m))
+  let cm2_offset_mv = 1000*(v(xota.cm2) - 0.5*(v(xota.o2p) + v(xota.o2m)))
+  let in_mv = 1000*v(inp)
+  print in_mv o1_cm_mv cm2_offset_mv
+  ac dec 40 0.01 1meg
+  let loop = -v(out)/v(acin)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  meas ac gain_db find loop_db at=0.01
+  meas ac ugf_hz when loop_db=0 cross=1
+  meas ac phase_first find loop_deg when loop_db=0 cross=1
+  meas ac phase_last find loop_deg when loop_db=0 cross=last
+  let pm_first = 180 + phase_first
+  let pm_last = 180 + phase_last
+  let pm_deg = min(pm_first, pm_last)
+  print pm_first pm_last pm_deg
+end
+.endc
+
+.end

@@ -1,0 +1,2 @@
+class MeasurementError(Exception):
+    """A measurement that can't be made from the data it was given."""

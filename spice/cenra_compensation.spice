@@ -1,0 +1,13 @@
+* cenra reverse nested miller compensation
+
+.subckt cenra_compensation o1p o1m o2p o2m out
+
+* top plate first, bottom plate on the lower-impedance node
+* c1, c2 across the gain stage, 1.3 pf each, damp the output pole pair
+xc1 o1p o2p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xc2 o1m o2m sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* c3 out to o1p, 3.6 pf, sets the unity-gain frequency with gmb1
+xc3a o1p out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc3b o1p out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+.ends cenra_compensation
