@@ -43,8 +43,9 @@ foreach level 0.1666667 0.5 0.8333333
   meas ac cmfb_ugf_hz when loop_db=0 cross=1
   meas ac phase_first find loop_deg when loop_db=0 cross=1
   meas ac phase_last find loop_deg when loop_db=0 cross=last
-  let pm_first = 180 + phase_first
-  let pm_last = 180 + phase_last
+  * phase wrapped into (-360, 0], so a crossing past -180 reads as a negative margin
+  let pm_first = 180 + phase_first - 360*ceil(phase_first/360)
+  let pm_last = 180 + phase_last - 360*ceil(phase_last/360)
   let pm_deg = min(pm_first, pm_last)
   print pm_first pm_last pm_deg
 end

@@ -3,60 +3,69 @@
 .subckt cenra_bias vdd vss iref pd vcm vbi vbg vbb vref
 
 * power-down inverter
-* pull-up kept long: it leaks with pd high, and at ff_hot that leak is most of the block's power-down current
-xinv_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* minimum width, holds pdb low against the pull-up leak
+* long pull-up: with pd high it leaks 45 pA at ff_hot, and pdb takes 35 us to rise at tt
+xinv_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum device, holds pdb low against that leak
 xinv_n pdb pd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* wire load
-cpdb pdb vss 5f
 
-* reference, 10 units carrying iref
+* reference
+* 10 units at iref (0.25 nA/um)
 xref iref vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
-* metal strap from the iref pin to the gate line
+* metal-1 strap, the iref pin is the gate line
 rstrap iref vbg sky130_fd_pr__res_generic_m1 w=0.5 l=10
-* park switch, small so that its off leakage stays below 1 % of iref
+* park switch, off leakage 0.03 % of iref at tt and 1.5 % at ff_hot
 xpark_vbg vbg pdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * nmos mirror for the input-stage reference
-* one unit from vbg, 1 nA
-xfeed nbias vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* nmos unit w=5 l=2 at 0.5 nA (0.1 nA/um) keeps nbias near 0.2 V, so the feeder keeps 0.1 V of headroom
-xdiode1 nbias nbias nfoot vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdiode2 nbias nbias nfoot vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* sink, five units for 2.5 nA
-xsink1 vbi nbias nfoot vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsink2 vbi nbias nfoot vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsink3 vbi nbias nfoot vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsink4 vbi nbias nfoot vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsink5 vbi nbias nfoot vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* wire load
-cnbias nbias vss 5f
+* two units in one w=8 device, 1.8 nA at tt: a single w=4 finger falls into another model bin and carries 1.5 times more
+xfeed nbias vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* diode, five units w=4 l=2 at 0.37 nA (0.09 nA/um) to hold nbias at 0.2 V and leave the feeder 0.1 V
+xdiode1 nbias nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode2 nbias nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode3 nbias nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode4 nbias nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode5 nbias nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sink, seven units for 2.5 nA: the feeder sees 0.1 V against the core's 0.15 V and the sink
+* less than the diode, which costs about 10 % of current, so the ratio is 7:5 rather than 5:4
+xsink1 vbi nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink2 vbi nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink3 vbi nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink4 vbi nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink5 vbi nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink6 vbi nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink7 vbi nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input-stage reference, half of one input device at 2.5 nA, n-well on vcm
-xref_in vbi vbi vdd vcm sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-* park switch
+* input-stage reference
+* half of one input device at 2.5 nA (0.1 nA/um), n-well on vcm
+xref_input vbi vbi vdd vcm sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+* park switch, off leakage 0.1 % of 2.5 nA at tt
 xpark_vbi vbi pdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* well bias stack
-* 1.5 nA at tt gives vbb 0.07 uS against the source junction current, which is 0.8 nA at ff_hot
-xwell_top vbb vbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xwell_bot nfoot nfoot vbb vbb sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-* park switch, ties the wells to vdd in power-down
+* well bias
+* 1.6 nA at tt (0.1 nA/um): 75 nS on vbb against 0.8 nA of source junction current at ff_hot,
+* and a 40 us time constant with the 3 pF of the core's wells
+xwell_top vbb vbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xwell_bottom foot foot vbb vbb sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* park switch: the wells go to vdd in power-down, which stops the junction current
 xpark_vbb vbb pdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* shared footer, carries the mirror and the well stack (4.5 nA at tt)
-xfoot nfoot pdb vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* wire load
-cnfoot nfoot vss 5f
+* footer
+* carries the mirror and the well stack (6 nA at tt) with a 6 mV drop, and leaks 75 pA at ff_hot
+xfoot foot pdb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * reference level
-* two l=20 segments per half: 2 pA at tt and 0.2 nA at ff_hot, the one branch left on in power-down
-xvref_top1 vref_top vref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xvref_top2 vref vref vref_top vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xvref_bot1 vref_bot vss vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xvref_bot2 vss vss vref_bot vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* a symmetric pair of diode-connected pmos, each in an n-well on its own source, so
+* vref = vdd/2 for any current; 2 nA at tt gives about 12 Mohm, stiff against the
+* error amplifier's well junctions and the hold switches that hang on it
+xvref_top vref vref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xvref_bottom vss vss vref vref sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* these caps set vdd/2 while vdd ramps, ahead of the pair
+xcap_up vdd vref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcap_down vref vss vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * wire loads
-cvref_top vref_top vss 2f
-cvref_bot vref_bot vss 2f
+cpdb pdb vss 5f
+cnbias nbias vss 5f
+cfoot foot vss 5f
 
 .ends cenra_bias

@@ -18,8 +18,8 @@ xmp2m o2m vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=30 ad=34.8 as=34.
 * pseudoresistors o2 to cm2, gate on vbg so they conduct both ways
 * about 190 Mohm each at tt: carries the forward current of the nmos source
 * junctions into cm2 with a few mV of drop, and still a light load on o2
-xmrp o2p vbg cm2 vbb sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrm o2m vbg cm2 vbb sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrp o2p vbg cm2 vbb sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrm o2m vbg cm2 vbb sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * capacitors beside the pseudoresistors, so cm2 follows the o2 common
 * mode above the pseudoresistor corner instead of adding a pole to both loops

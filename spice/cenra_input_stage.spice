@@ -3,9 +3,9 @@
 .subckt cenra_input_stage vdd vss inp inm o1p o1m cmfb cm2 vbi vbg vbb vref
 
 * body-driven complementary pair, 5 nA a side
-* pmos: 0.1 nA/um keeps vsg near 0.16 V at tt, L=2 for gds/id 0.6, 96 um2 for matching
-xmp1p o1p vbi vdd inp sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
-xmp1m o1m vbi vdd inm sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+* pmos: 0.1 nA/um keeps vsg near 0.17 V at tt, L=4 for gds/id 0.45, 192 um2 for matching
+xmp1p o1p vbi vdd inp sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+xmp1m o1m vbi vdd inm sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
 * nmos: L=4 for gds/id 0.3, cmfb near 0.25 V at 5 nA
 xmn1p o1p cmfb vss inp sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmn1m o1m cmfb vss inm sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -6,9 +6,13 @@
 xmip pdb pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmin pdb pd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* o1 clamps to vss, so the gain-stage nmos are off
-xmc1p o1p pd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmc1m o1m pd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* o1 clamps to vref, near the operating level of one gain-stage vgs: the stages sit
+* behind the cut-off, so the gain stage cannot turn on, and o1 does not have to
+* slew up through the miller capacitors at release
+xmc1pp o1p pdb vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc1pn o1p pd vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmc1mp o1m pdb vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc1mn o1m pd vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * holds to vref, transmission gates
 * the pmos carries the hold, since its vsg is the larger at mid-rail

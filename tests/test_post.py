@@ -143,3 +143,41 @@ def test_worst_post_failures(tmp_path, run_post, arguments, message):
     result = run_post("worst_post.py", "--name", "wake_us", *arguments)
 
     assert message in assert_failed(result)
+
+
+def wake_files(path, write_wrdata, ngspice_time, finals):
+    time = ngspice_time(12e-3, largest=5e-6)
+    value = np.full_like(time, 0.15)
+    for release, final, tau in ((3e-3, 0.25, 100e-6), (9e-3, 0.05, 150e-6)):
+        after = time >= release
+        value[after] = final + (0.15 - final) * np.exp(-(time[after] - release) / tau)
+    write_wrdata(path / "wake.dat", ["time", "v(out)"], [time, value])
+    (path / "run.log").write_text("".join(f"{name} = {level:.9e}\n" for name, level in finals.items()))
+
+
+WAKE = ("--release", 3e-3, 9e-3, "--final", "out_op_high", "out_op_low", "--label", "high", "low", "--window", 3e-3)
+
+
+def test_wake_post_picks_the_slower_release(tmp_path, write_wrdata, ngspice_time, run_post, figures):
+    wake_files(tmp_path, write_wrdata, ngspice_time, {"out_op_high": 0.25, "out_op_low": 0.05})
+
+    result = run_post("wake_post.py", *WAKE)
+
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["wake_us_high"] == pytest.approx(100 * math.log(100), rel=3e-3)
+    assert values["wake_us_low"] == pytest.approx(150 * math.log(100), rel=3e-3)
+    assert values["wake_us"] == values["wake_us_low"]
+
+
+def test_wake_post_against_a_missed_operating_point(tmp_path, write_wrdata, ngspice_time, run_post):
+    # the waveform settles 3 mV away from its own operating point: not settled at all
+    wake_files(tmp_path, write_wrdata, ngspice_time, {"out_op_high": 0.253, "out_op_low": 0.05})
+
+    assert "still" in assert_failed(run_post("wake_post.py", *WAKE))
+
+
+def test_wake_post_missing_operating_point(tmp_path, write_wrdata, ngspice_time, run_post):
+    wake_files(tmp_path, write_wrdata, ngspice_time, {"out_op_high": 0.25})
+
+    assert "out_op_low" in assert_failed(run_post("wake_post.py", *WAKE))

@@ -1,0 +1,23 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all function tables test signoff clean
+
+all: function
+
+# main job: the closed buffer at the typical corner
+function:
+	signoff sim signoff/cenra.toml function --corner tt
+
+tables:
+	$(PYTHON) sizing/tables.py
+
+# what CI runs
+test:
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build
