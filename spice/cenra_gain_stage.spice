@@ -16,7 +16,7 @@ xmp2p o2p vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=30 ad=34.8 as=34.
 xmp2m o2m vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=30 ad=34.8 as=34.8 pd=257.4 ps=257.4
 
 * pseudoresistors o2 to cm2, gate on vbg so they conduct both ways
-* about 190 Mohm each at tt: carries the forward current of the nmos source
+* about 300 Mohm each at tt: carries the forward current of the nmos source
 * junctions into cm2 with a few mV of drop, and still a light load on o2
 xmrp o2p vbg cm2 vbb sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrm o2m vbg cm2 vbb sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -10,7 +10,14 @@ the body is placed above the source of an NMOS and below the source of a PMOS.
 
 | block | device | type | W (um) | L (um) | nf | ID (nA) | FBB (V) | \|VDS\| (V) | ID/W (nA/um) | \|VGS\| (V) | gm/ID (1/V) | gmb/ID (1/V) | gds/ID (1/V) |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| cenra_ota | input_p | p | 24 | 2 | 4 | 5 | 0.15 | 0.15 | 0.208 | 0.162 | 23.86 | 7.89 | 0.688 |
-| cenra_ota | input_n | n | 10 | 4 | 1 | 5 | 0.00 | 0.15 | 0.5 | 0.251 | 30.60 | 6.84 | 0.292 |
-| cenra_ota | source_p | p | 4 | 1 | 1 | 2 | 0.15 | 0.15 | 0.5 | 0.146 | 22.71 | 7.50 | 1.456 |
-| cenra_ota | gain_n | n | 65 | 1 | 1 | 10 | 0.00 | 0.15 | 0.154 | 0.201 | 29.70 | 6.44 | 0.573 |
+| cenra_input_stage | input pmos | p | 48 | 4 | 8 | 5 | 0.15 | 0.14 | 0.104 | 0.158 | 23.67 | 7.82 | 0.518 |
+| cenra_input_stage | input nmos | n | 10 | 4 | 1 | 5 | 0.15 | 0.16 | 0.5 | 0.216 | 30.17 | 7.55 | 0.269 |
+| cenra_input_stage | error amplifier pmos | p | 40 | 1 | 10 | 10 | 0.15 | 0.10 | 0.25 | 0.120 | 23.21 | 7.81 | 2.965 |
+| cenra_input_stage | error amplifier nmos | n | 20 | 4 | 1 | 10 | 0.15 | 0.20 | 0.5 | 0.215 | 30.18 | 7.57 | 0.225 |
+| cenra_input_stage | cmfb diode | n | 10 | 4 | 1 | 5 | 0.15 | 0.21 | 0.5 | 0.215 | 30.18 | 7.56 | 0.219 |
+| cenra_gain_stage | gain nmos | n | 240 | 1 | 24 | 30 | 0.15 | 0.15 | 0.125 | 0.160 | 29.08 | 7.17 | 0.566 |
+| cenra_gain_stage | pmos load | p | 120 | 1 | 30 | 30 | 0.15 | 0.15 | 0.25 | 0.116 | 23.29 | 7.85 | 1.457 |
+| cenra_output_stage | output pmos | p | 400 | 1 | 100 | 100 | 0.15 | 0.15 | 0.25 | 0.116 | 23.29 | 7.85 | 1.457 |
+| cenra_output_stage | mirror nmos | n | 200 | 2 | 20 | 100 | 0.15 | 0.20 | 0.5 | 0.211 | 29.86 | 7.14 | 0.383 |
+| cenra_bias | vbg reference | p | 40 | 1 | 10 | 10 | 0.15 | 0.12 | 0.25 | 0.118 | 23.25 | 7.83 | 2.128 |
+| cenra_bias | vbi reference | p | 24 | 4 | 4 | 2.5 | 0.15 | 0.16 | 0.104 | 0.157 | 23.68 | 7.83 | 0.389 |
