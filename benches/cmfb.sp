@@ -35,6 +35,9 @@ vinj cm2e cm2 dc 0 ac 1
 foreach level 0.1666667 0.5 0.8333333
   alterparam level=$level
   reset
+  op
+  let in_mv = 1000*v(inp)
+  print in_mv
   ac dec 40 0.01 1meg
   let loop = -v(cm2)/v(cm2e)
   let loop_db = db(loop)

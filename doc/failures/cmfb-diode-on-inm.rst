@@ -9,3 +9,5 @@ unity at 18 kHz with no margin.
 
 Fix: the whole diode sits in the ``inp`` p-well. In the buffer ``inp`` is the
 electrode side, outside the loop, and still at the common-mode level.
+
+The figures are from the schematic at tt, in the loop of the ``openloop`` bench.

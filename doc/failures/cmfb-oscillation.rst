@@ -13,3 +13,5 @@ input NMOS density fed with 5 nA that takes the error current, so the loop has a
 36 dB of gain with o1 dominant. The error amplifier branches carry 10 nA, twice the
 plan's 5 nA, to keep the loop's crossing near 3 kHz with 55 to 65 degrees of margin
 at tt.
+
+The figures are from the schematic at tt, in a transient with the ``function`` bench's release and in the loop broken at ``cm2`` as the ``cmfb`` bench breaks it.

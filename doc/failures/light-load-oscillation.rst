@@ -11,3 +11,5 @@ Fix: kit poly resistors in series with C1 and C2. A fixed resistor cannot follow
 over the corners: 3.2 Mohm settled at tt but oscillated at ff_hot, where gm2 is about
 four times larger, and 1.4 Mohm (about 1/gm2 at tt) holds the ripple under 100 uV at
 all three corners. The ``sampling`` bench keeps the case as a row.
+
+The figures are from the schematic, in the ``sampling`` bench at tt and ff_hot.

@@ -11,3 +11,5 @@ was close to zero.
 Fix: the gain stage runs at 30 nA a side, which lowers 1/gm2 to about 1.2 Mohm, and
 C1 and C2 are 1.3 pF. The peak fell below -9 dB, with 95 to 100 degrees of margin at
 the first crossing at tt.
+
+The figures are from the schematic at tt, in the loop of the ``openloop`` bench with loads from 1 to 200 pF.

@@ -10,3 +10,5 @@ stayed latched with the output at 0.25 V for a 0.15 V input.
 Fix: the gates are on ``vbg`` and the wells on ``vbb``, so each device conducts the
 same way in both directions (about 300 Mohm at tt), and ``cm2`` discharges as easily
 as it charges.
+
+The figures are from the schematic, in a transient of the core at tt with the supply ramp and release of the ``function`` bench.

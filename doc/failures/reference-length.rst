@@ -7,3 +7,5 @@ unity-gain frequency fell to 1.4 kHz. The reference and the input PMOS must have
 same length and finger width, since the mirror ratio depends on both.
 
 Fix: the reference is W = 24 um, L = 4 um, nf = 4, half of one input device.
+
+The figures are from the schematic, in the ``openloop`` bench at tt.

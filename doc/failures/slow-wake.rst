@@ -9,3 +9,5 @@ and the output swings the wrong way before it settles.
 Fix: o1 is clamped to ``vref``, within about 10 mV of its operating level. The gain
 stage cannot turn on in power-down because every stage sits behind the supply
 cut-off. The release at vdd/6 now settles in 760 us at tt.
+
+The figures are from the schematic, in the ``wake`` bench at tt.

@@ -9,3 +9,5 @@ picoamps, against about 11 Gohm.
 
 Fix: a symmetric pair of diode-connected PMOS, each in an n-well on its own source,
 at about 2.9 nA, which holds vref within 0.2 mV of vdd/2 at tt.
+
+The figures are from the schematic at tt, in the ``function`` bench.

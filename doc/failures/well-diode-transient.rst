@@ -12,3 +12,5 @@ cause.
 Fix: each driven p-well carries its junction as the zero-bias capacitance read from
 that model (0.58 fF/um2 and 0.037 fF/um at tt), and the deviation is listed in
 ``signoff/pending``.
+
+The figures are from the schematic, in a transient of the core at tt with the supply ramp of the ``function`` bench.
