@@ -51,7 +51,7 @@ unless a corner is named. ss_cold is process ss, 0.27 V, 0 C; ff_hot is process 
 | Phase margin, common-mode loop | ≥ 45° | 65, 61, 57° | 91, 77, 73° | 79, 55, 51° | met |
 | THD, 200 mV p-p at 100 Hz | ≤ 1 % | 0.16 % | 6.8 % | 0.13 % | missed at ss_cold |
 | Input noise, 10 Hz to 1 kHz | ≤ 400 µVrms | 39 µVrms | 201 µVrms | 19 µVrms | met |
-| Wake-up to 1 mV | ≤ 1000 µs | 760 µs | not settled in 3 ms | 71 µs | missed at ss_cold |
+| Wake-up to 1 mV | ≤ 1000 µs | 750 µs | not settled in 3 ms | 71 µs | missed at ss_cold |
 | Power at 0.3 V, 27 C | ≤ 140 nW | 84.9 nW | | | met |
 | Power-down current (stretch) | ≤ 1 nA | | | 760 nA | missed |
 | Output ripple, sampling switch open | ≤ 1000 µV | 85 µV | 35 µV | 25 µV | met (project row) |
