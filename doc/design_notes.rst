@@ -72,6 +72,30 @@ Signs
      - inverting
      - read from the netlist, and ``cm2_offset_mv`` stays within 4 mV at tt
 
+Gain
+----
+
+At vdd/2 the stages give 23, 22 and 18 dB (Gmb1/Go1 = 72/4.9 nS, Gm2/Go2 = 812/62 nS,
+Gmb3/Go3 = 1.41/0.19 uS at tt). The PMOS current sources, L = 1 um at gds/ID of
+1.4 per V, hold stages 2 and 3 down. At vdd/6 and 5vdd/6 the output NMOS or PMOS
+has only 50 mV across it, less than the four thermal voltages that weak-inversion
+saturation needs, and the third stage falls to a gain of two or three.
+
+Attempts on the gain row, all at tt (``openloop``, schematic), at vdd/6, vdd/2 and
+5vdd/6:
+
+1. First cut, input PMOS at L = 2 um: 56.2, 64.1 and 47.5 dB.
+2. Input PMOS and the ``vbi`` reference at L = 4 um, pseudoresistors at half the
+   width: 58.4, 66.6 and 50.1 dB. This is the present design.
+3. Every PMOS source and its reference at L = 2 um and twice the width, tried in a
+   copy and not taken: 61.4, 74.5 and 55.7 dB, but the phase margin at vdd/2 fell to
+   28 degrees and the output rang by 47 mV with the sampling switch open, so the
+   compensation would have to be sized again for about four times the o2
+   capacitance.
+
+The swing ends stay short of 66 dB in every attempt, for the saturation reason
+above.
+
 Common-mode loops
 -----------------
 
