@@ -10,7 +10,7 @@ Operating point
 ---------------
 
 Sizes follow the gm/ID and gmb/ID tables of ``make tables``; the points that the
-blocks use are in ``sizing/operating_points.md``. Every PMOS current source is a copy
+blocks use are in the generated table of operating points. Every PMOS current source is a copy
 of one unit, ``pfet_01v8_lvt`` W = 4 um, L = 1 um, at 0.25 nA/um with its well on
 ``vbb``. That density puts ``vbg`` and the ``iref`` pin at 181 mV at tt.
 
@@ -37,7 +37,7 @@ of one unit, ``pfet_01v8_lvt`` W = 4 um, L = 1 um, at 0.25 nA/um with its well o
      - 283 nA (84.9 nW)
 
 The error amplifier and the gain stage run above the plan's currents for loop
-stability (see ``doc/failures``). The macro stays within the plan's 100 nW cap.
+stability (see the design failure notes). The macro stays within the plan's 100 nW cap.
 
 Nodes: o1 at 159 mV, o2p and o2m at 143 and 154 mV, ``cm2`` at 145 mV, ``cmfb`` at
 212 mV, ``vbi`` at 142 mV, ``vbb`` at 154 mV and ``vref`` at 150.1 mV. The supply
@@ -133,4 +133,5 @@ Driven p-wells
 
 Every driven NMOS body is an isolated p-well over deep n-well at vdd. Its junction is
 carried as the zero-bias capacitance of the kit's ``pw2dn`` model, because the model
-itself stops the transients in ngspice 45 (``doc/failures/well-diode-transient.rst``).
+itself stops the transients in ngspice 45 (design failure note "Kit well diode stops
+the transients").
