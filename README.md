@@ -54,7 +54,7 @@ unless a corner is named. ss_cold is process ss, 0.27 V, 0 C; ff_hot is process 
 | Wake-up to 1 mV | ≤ 1000 µs | 750 µs | not settled in 3 ms | 71 µs | missed at ss_cold |
 | Power at 0.3 V, 27 C | ≤ 140 nW | 84.9 nW | | | met |
 | Power-down current (stretch) | ≤ 1 nA | | | 760 nA | missed |
-| Output ripple, sampling switch open | ≤ 1000 µV | 85 µV | 35 µV | 25 µV | met (project row) |
+| Output ripple, sampling switch open | ≤ 1000 µV | 86 µV | 35 µV | 27 µV | met (project row) |
 | CMRR (reported) | | 75.7 dB | 79.2 dB | 66.9 dB | |
 | Offset sigma, 30 seeds (reported) | | 2.75 mV | | | |
 | CMRR mean, 30 seeds (reported) | | 64.8 dB | | | |
