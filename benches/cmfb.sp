@@ -16,7 +16,7 @@ xsinko iref nref 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58
 * closed buffer at the input level
 vsrc src 0 dc {level*vdd}
 rsrc src inp 100k
-xbias vdd 0 iref pd out vbi vbg vbb vref cenra_bias
+xbias vdd 0 iref pd out vbi vbg vbb vref ready cenra_bias
 
 * the core as its blocks, so that cm2 can be opened between the gain stage
 * and the error amplifier, whose input there is only well capacitance
@@ -25,7 +25,7 @@ xin vddc 0 inp out o1p o1m cmfb cm2e vbi vbg vbb vref cenra_input_stage
 xgain vddc 0 o1p o1m o2p o2m cm2 vbg vbb cenra_gain_stage
 xout vddc 0 o2p o2m out vbg cenra_output_stage
 xcomp o1p o1m o2p o2m out cenra_compensation
-xpd vdd 0 pd o1p o1m o2p o2m cm2 cmfb out vref cenra_power_down
+xpd vdd 0 pd ready o1p o1m o2p o2m cm2 out vref cenra_power_down
 cload out 0 20p
 
 * injection: cm2e follows cm2 at dc

@@ -21,8 +21,8 @@ cfb inm acin 1
 vacin acin 0 dc 0 ac {acm}
 
 * the input reference follows the output, as in the buffer
-xbias vdd 0 iref pd out vbi vbg vbb vref cenra_bias
-xota vdd 0 inp inm out pd vbi vbg vbb vref cenra_ota
+xbias vdd 0 iref pd out vbi vbg vbb vref ready cenra_bias
+xota vdd 0 inp inm out pd ready vbi vbg vbb vref cenra_ota
 cload out 0 20p
 
 .control

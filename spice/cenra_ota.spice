@@ -6,7 +6,7 @@
 .include cenra_compensation.spice
 .include cenra_power_down.spice
 
-.subckt cenra_ota vdd vss inp inm out pd vbi vbg vbb vref
+.subckt cenra_ota vdd vss inp inm out pd ready vbi vbg vbb vref
 
 * supply cut-off for the three stages, off while pd is high
 * the block's ports carry no switched rail, so the header sits here
@@ -17,7 +17,7 @@ xin vddc vss inp inm o1p o1m cmfb cm2 vbi vbg vbb vref cenra_input_stage
 xgain vddc vss o1p o1m o2p o2m cm2 vbg vbb cenra_gain_stage
 xout vddc vss o2p o2m out vbg cenra_output_stage
 xcomp o1p o1m o2p o2m out cenra_compensation
-xpd vdd vss pd o1p o1m o2p o2m cm2 cmfb out vref cenra_power_down
+xpd vdd vss pd ready o1p o1m o2p o2m cm2 out vref cenra_power_down
 
 * wire load of the cut rail
 cwvddc vddc vss 20f
