@@ -34,7 +34,7 @@ print out_op_low
 tran 2u 13.2m 0 5u
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(out)
+wrdata wake.dat v(out) v(xbuf.xota.cmfb) v(xbuf.vbg) v(xbuf.vbb)
 .endc
 
 .end

@@ -16,11 +16,14 @@ def main():
     parser.add_argument("--band", type=float, default=1e-3, help="settling band, V")
     parser.add_argument("--file", default="wake.dat")
     parser.add_argument("--signal", default="v(out)")
+    parser.add_argument("--held", default="v(xbuf.xota.cmfb)", help="node left free in power-down")
+    parser.add_argument("--bias", nargs="*", default=["v(xbuf.vbg)", "v(xbuf.vbb)"], help="bias nodes to time")
     arguments = parser.parse_args()
     if not len(arguments.release) == len(arguments.final) == len(arguments.label):
         raise MeasurementError("give one operating point and one label for each release")
 
-    time, value = waveform.read_columns(post.run_file(arguments.file), ["time", arguments.signal])
+    names = ["time", arguments.signal, arguments.held, *arguments.bias]
+    time, value, held, *bias = waveform.read_columns(post.run_file(arguments.file), names)
     finals = measures.read_measures(post.run_file("run.log"), arguments.final)
 
     times = []
@@ -28,6 +31,19 @@ def main():
         wake = settle.settling_time(time, value, release, finals[final], arguments.band, arguments.window)
         post.figure(f"wake_us_{label}", wake * 1e6)
         times.append(wake * 1e6)
+
+        kick = settle.excursion(time, value, release, finals[final], arguments.window)
+        post.figure(f"excursion_mv_{label}", kick * 1e3)
+
+        # the free node against the level it settles to once running
+        settled = settle.value_at(time, held, release + arguments.window)
+        post.figure(f"held_step_mv_{label}", (settle.value_at(time, held, release) - settled) * 1e3)
+
+        for name, record in zip(arguments.bias, bias):
+            short = name.split(".")[-1].rstrip(")")
+            level = settle.value_at(time, record, release + arguments.window)
+            travel = settle.settling_time(time, record, release, level, arguments.band, arguments.window)
+            post.figure(f"{short}_settle_us_{label}", travel * 1e6)
     post.figure("wake_us", pick.worst(times, "max"))
 
 
