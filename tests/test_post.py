@@ -151,7 +151,19 @@ def wake_files(path, write_wrdata, ngspice_time, finals):
     for release, final, tau in ((3e-3, 0.25, 100e-6), (9e-3, 0.05, 150e-6)):
         after = time >= release
         value[after] = final + (0.15 - final) * np.exp(-(time[after] - release) / tau)
-    write_wrdata(path / "wake.dat", ["time", "v(out)"], [time, value])
+    # cmfb lands 20 mV above its running level, vbg falls 0.2 V with 50 us, vbb sits still
+    held = np.full_like(time, 0.21)
+    for release in (3e-3, 9e-3):
+        held[(time >= release - 1e-3) & (time < release)] = 0.23
+        after = (time >= release) & (time < release + 3e-3)
+        held[after] = 0.21 + 0.02 * np.exp(-(time[after] - release) / 100e-6)
+    gate = np.full_like(time, 0.3)
+    for release in (3e-3, 9e-3):
+        after = (time >= release) & (time < release + 6e-3)
+        gate[after] = 0.1 + 0.2 * np.exp(-(time[after] - release) / 50e-6)
+    well = np.full_like(time, 0.1)
+    columns = ["time", "v(out)", "v(xbuf.xota.cmfb)", "v(xbuf.vbg)", "v(xbuf.vbb)"]
+    write_wrdata(path / "wake.dat", columns, [time, value, held, gate, well])
     (path / "run.log").write_text("".join(f"{name} = {level:.9e}\n" for name, level in finals.items()))
 
 
@@ -168,6 +180,10 @@ def test_wake_post_picks_the_slower_release(tmp_path, write_wrdata, ngspice_time
     assert values["wake_us_high"] == pytest.approx(100 * math.log(100), rel=3e-3)
     assert values["wake_us_low"] == pytest.approx(150 * math.log(100), rel=3e-3)
     assert values["wake_us"] == values["wake_us_low"]
+    assert values["excursion_mv_high"] == 0.0
+    assert values["held_step_mv_high"] == pytest.approx(20, rel=1e-3)
+    assert values["vbg_settle_us_low"] == pytest.approx(50 * math.log(200), rel=3e-3)
+    assert values["vbb_settle_us_low"] == 0.0
 
 
 def test_wake_post_against_a_missed_operating_point(tmp_path, write_wrdata, ngspice_time, run_post):
