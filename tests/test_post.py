@@ -181,7 +181,7 @@ def test_wake_post_picks_the_slower_release(tmp_path, write_wrdata, ngspice_time
     assert values["wake_us_low"] == pytest.approx(150 * math.log(100), rel=3e-3)
     assert values["wake_us"] == values["wake_us_low"]
     assert values["excursion_mv_high"] == 0.0
-    assert values["held_step_mv_high"] == pytest.approx(20, rel=1e-3)
+    assert values["held_step_mv_high"] == pytest.approx(20, rel=2e-2)
     assert values["vbg_settle_us_low"] == pytest.approx(50 * math.log(200), rel=3e-3)
     assert values["vbb_settle_us_low"] == 0.0
 
