@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all function tables test clean
+.PHONY: all function tables test clean mismatch crossings
 
 all: function
 
@@ -21,3 +21,10 @@ test:
 
 clean:
 	rm -rf build
+
+# records too long for CI, written to doc/ with the date of the run
+mismatch:
+	$(PYTHON) records/tabulate.py mismatch
+
+crossings:
+	$(PYTHON) records/tabulate.py crossings
