@@ -1,8 +1,8 @@
-* cenra cmfb loop: bias and core blocks, the common-mode loop broken at cm2
+* cenra cmfb loop: bias and core, the common-mode loop gain from two closed-loop runs
 
 .include ../spice/cenra_buffer.spice
 
-.param vdd=0.3 iref=10n level=0.5
+.param vdd=0.3 iref=10n level=0.5 acref=1 accm=0
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
@@ -16,20 +16,15 @@ xsinko iref nref 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58
 * closed buffer at the input level
 vsrc src 0 dc {level*vdd}
 rsrc src inp 100k
-xbias vdd 0 iref pd out vbi vbg vbb vref ready cenra_bias
-
-* the core as its blocks, so that cm2 can be opened between the gain stage
-* and the error amplifier, whose input there is only well capacitance
-xcut vddc pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xin vddc 0 inp out o1p o1m cmfb cm2e vbi vbg vbb vref cenra_input_stage
-xgain vddc 0 o1p o1m o2p o2m cm2 vbg vbb cenra_gain_stage
-xout vddc 0 o2p o2m out vbg cenra_output_stage
-xcomp o1p o1m o2p o2m out cenra_compensation
-xpd vdd 0 pd ready o1p o1m o2p o2m cm2 out vref cenra_power_down
+xbias vdd 0 iref pd out vbi vbg vbb vrefb ready cenra_bias
+xota vdd 0 inp out out pd ready vbi vbg vbb vref cenra_ota
 cload out 0 20p
 
-* injection: cm2e follows cm2 at dc
-vinj cm2e cm2 dc 0 ac 1
+* the loop is never opened: an ac step on vref enters at the error amplifier alone, which
+* gives the rest of the loop as cm2/cmfb, and a current into cm2 gives the amplifier's
+* own gain as cmfb/cm2; their product is the loop gain at the amplifier's cm2 input
+vinj vref vrefb dc 0 ac {acref}
+iinj 0 xota.cm2 dc 0 ac {accm}
 
 .control
 foreach level 0.1666667 0.5 0.8333333
@@ -38,8 +33,18 @@ foreach level 0.1666667 0.5 0.8333333
   op
   let in_mv = 1000*v(inp)
   print in_mv
+  alterparam acref=1
+  alterparam accm=0
+  reset
   ac dec 40 0.01 1meg
-  let loop = -v(cm2)/v(cm2e)
+  let rest = v(xota.cm2)/v(xota.cmfb)
+  set restplot = $curplot
+  alterparam acref=0
+  alterparam accm=1
+  reset
+  ac dec 40 0.01 1meg
+  let amplifier = v(xota.cmfb)/v(xota.cm2)
+  let loop = -amplifier*{$restplot}.rest
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
   meas ac cmfb_gain_db find loop_db at=0.01
