@@ -1,8 +1,10 @@
 PYTHON ?= python3
+# the python that carries the klayout module
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all function tables test clean mismatch crossings
+.PHONY: all function tables layout layout-plot test clean mismatch crossings
 
 all: function
 
@@ -13,8 +15,15 @@ function:
 tables:
 	$(PYTHON) sizing/tables.py
 
+# the drawn core and its kit-only schematic, under build/layout
+layout:
+	$(PYTHON) layout/cenra_ota.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
+
 # what CI runs
-test:
+test: layout
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending

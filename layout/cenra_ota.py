@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""Draw the OTA core cenra_ota in SKY130 from its transistor-level netlist."""
-
 import math
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import gdstk
@@ -13,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "spice" / "cenra_ota.spice"
 BUILD = ROOT / "build" / "layout"
 TOP = "cenra_ota"
+SUPPLY, GROUND = "vdd", "vss"   # the deep n-wells tie to the first, the substrate to the second
 
 # common-centroid pairs, drawn as dummy A B B A dummy with every finger alike
 PAIRS = [("xin_xmp1p", "xin_xmp1m"), ("xin_xmn1p", "xin_xmn1m")]
@@ -26,7 +25,7 @@ LAYERS = {
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvtp": (78, 44),
     "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "capm": (89, 44), "polyres": (66, 13), "urpm": (79, 20),
+    "capm": (89, 44), "polyres": (66, 13), "urpm": (79, 20), "rpm": (86, 20),
 }
 LABEL = 5
 
@@ -38,7 +37,7 @@ MOS = {
     "sky130_fd_pr__pfet_01v8_hvt": ("p", "hvtp"),
 }
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-RESISTOR = re.compile(r"sky130_fd_pr__res_xhigh_po(_\dp\d\d)?$")
+RESISTOR = re.compile(r"sky130_fd_pr__res_(x?high)_po(_\dp\d\d)?$")
 
 SLOT = 1.4          # pitch of the met3 risers in one row; the other row is offset by half
 STRAP = 0.8         # pitch of the met2 straps and of the channel tracks
@@ -169,22 +168,26 @@ class Shapes:
 
 
 def contact_column(shapes, x, y0, y1):
-    """licon, li, mcon and met1 up a source or drain, or along a tap."""
+    """licon, li and mcon up a source or drain."""
     shapes.cuts("licon", 0.17, 0.34, x - 0.085, y0 + 0.06, x + 0.085, y1 - 0.06)
     shapes.box("li", x - 0.085, y0 - 0.02, x + 0.085, y1 + 0.02)
     shapes.cuts("mcon", 0.17, 0.36, x - 0.085, y0 + 0.06, x + 0.085, y1 - 0.06)
 
 
-def via_up(shapes, x, y, to_met3=False):
-    """met1 to met2 at (x, y), and on to met3 where a riser starts."""
+def via_up(shapes, x, y):
     shapes.cut("via1", x, y, 0.15)
     shapes.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-    if to_met3:
-        shapes.cut("via2", x, y, 0.2)
 
 
-def ring(shapes, x0, y0, x1, y1, width, implant, net_x=None):
-    """A tap ring whose inside is the box given, with licons along it."""
+def tie(shapes, x, y, strap):
+    """A ring's own met1 from its corner up to its strap."""
+    shapes.cut("mcon", x, y, 0.17)
+    shapes.box("met1", x - 0.13, y - 0.15, x + 0.13, strap)
+    via_up(shapes, x, strap)
+
+
+def ring(shapes, x0, y0, x1, y1, width, implant):
+    """A tap ring around the box given; returns the centre of its top left corner."""
     sides = [(x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
              (x0 - width, y0, x0, y1), (x1, y0, x1 + width, y1)]
     for side in sides:
@@ -203,7 +206,7 @@ def ring(shapes, x0, y0, x1, y1, width, implant, net_x=None):
 
 @dataclass
 class Unit:
-    """One transistor as drawn: nf fingers of one width."""
+    """One transistor as drawn: nf fingers of one width, and a dummy finger at either end if asked."""
     name: str
     model: str
     drain: str
@@ -213,6 +216,7 @@ class Unit:
     finger: float
     length: float
     fingers: int
+    dummies: tuple = (False, False)
 
     @property
     def nets(self):
@@ -220,8 +224,11 @@ class Unit:
 
     @property
     def width(self):
-        drawn = 0.95 + self.fingers * (SD + self.length) + SD + 0.4
+        drawn = 0.95 + (self.fingers + sum(self.dummies)) * (SD + self.length) + SD + 0.4
         return SLOT * max(math.ceil(drawn / SLOT - 1e-9), len(self.nets))
+
+    def split(self, fingers):
+        return replace(self, finger=self.finger * self.fingers / fingers, fingers=fingers)
 
 
 def units_of(device):
@@ -229,9 +236,56 @@ def units_of(device):
     width, length = microns(device.params["w"]), microns(device.params["l"])
     fingers = int(number(device.params.get("nf", "1")))
     copies = int(number(device.params.get("m", "1")))
-    if width / fingers > FINGER_MAX:
-        fingers = math.ceil(width / FINGER_MAX)
+    fingers = max(fingers, math.ceil(width / FINGER_MAX))
     return [Unit(device.name, device.model, drain, gate, source, body, width / fingers, length, fingers) for _ in range(copies)]
+
+
+def gate_pad(shapes, x, y):
+    shapes.cut("licon", x, y, 0.17)
+    shapes.cut("npc", x, y, 0.37)
+    shapes.cut("li", x, y, 0.33)
+
+
+def mos_unit(shapes, unit, x, rows, risers):
+    """One transistor with its straps; diffusion from y = 0 up. A dummy finger has its gate on the source."""
+    height, pitch = unit.finger, SD + unit.length
+    first, last = unit.dummies[0], unit.dummies[0] + unit.fingers
+    count = last + unit.dummies[1]
+    pad_left = not unit.dummies[0]
+    left = x + (0.95 if pad_left else 0.5)
+    right = left + count * pitch + SD
+    pad = height + 0.375
+    shapes.box("diff", left, 0, right, height)
+    strap = {net: rows[n] for n, net in enumerate(unit.nets)}
+    for n in range(count + 1):
+        centre = left + n * pitch + SD / 2
+        net = unit.drain if first <= n <= last and (n - first) % 2 else unit.source
+        contact_column(shapes, centre, 0, height)
+        shapes.box("met1", centre - 0.13, 0.0, centre + 0.13, strap[net])
+        via_up(shapes, centre, strap[net])
+    for n in range(count):
+        start = left + SD + n * pitch
+        shapes.box("poly", start, -0.13, start + unit.length, height + 0.55)
+        if not first <= n < last:
+            middle, outer = start + unit.length / 2, start - SD / 2 if n < first else start + unit.length + SD / 2
+            half = max(unit.length / 2, 0.165)
+            shapes.box("poly", middle - half, height + 0.2, middle + half, height + 0.55)
+            gate_pad(shapes, middle, pad)
+            shapes.box("li", outer - 0.085, 0, outer + 0.085, height + 0.54)
+            shapes.box("li", min(outer, middle) - 0.085, height + 0.21, max(outer, middle) + 0.085, height + 0.54)
+    gate_x = x + 0.5 if pad_left else right + 0.45
+    strap_from = left + SD + first * pitch
+    strap_to = strap_from + unit.fingers * pitch - SD
+    shapes.box("poly", min(gate_x - 0.165, strap_from), height + 0.2, max(gate_x + 0.165, strap_to), height + 0.55)
+    gate_pad(shapes, gate_x, pad)
+    shapes.cut("mcon", gate_x, pad, 0.17)
+    shapes.box("met1", gate_x - 0.13, pad - 0.15, gate_x + 0.13, strap[unit.gate])
+    via_up(shapes, gate_x, strap[unit.gate])
+    for n, net in enumerate(unit.nets):
+        shapes.box("met2", x + 0.1, strap[net] - 0.2, x + unit.width - 0.1, strap[net] + 0.2)
+        riser = x + (n + 0.5) * SLOT
+        shapes.cut("via2", riser, strap[net], 0.2)
+        risers.append((net, riser, strap[net]))
 
 
 @dataclass
@@ -243,40 +297,10 @@ class Block:
     risers: list = field(default_factory=list)   # (net, x, y) where a met3 riser to the channel starts
 
 
-def mos_unit(shapes, unit, x, rows, risers):
-    """One transistor with its straps; diffusion from y = 0 up."""
-    height, gate_x, left = unit.finger, x + 0.5, x + 0.95
-    right = left + unit.fingers * (SD + unit.length) + SD
-    shapes.box("diff", left, 0, right, height)
-    strap = {net: rows[n] for n, net in enumerate(unit.nets)}
-    for n in range(unit.fingers + 1):
-        centre = left + n * (SD + unit.length) + SD / 2
-        net = unit.source if n % 2 == 0 else unit.drain
-        contact_column(shapes, centre, 0, height)
-        shapes.box("met1", centre - 0.13, 0.0, centre + 0.13, strap[net])
-        via_up(shapes, centre, strap[net])
-    for n in range(unit.fingers):
-        start = left + SD + n * (SD + unit.length)
-        shapes.box("poly", start, -0.13, start + unit.length, height + 0.55)
-    shapes.box("poly", gate_x - 0.165, height + 0.2, right - SD, height + 0.55)
-    pad = height + 0.375
-    shapes.cut("licon", gate_x, pad, 0.17)
-    shapes.cut("npc", gate_x, pad, 0.37)
-    shapes.cut("li", gate_x, pad, 0.33)
-    shapes.cut("mcon", gate_x, pad, 0.17)
-    shapes.box("met1", gate_x - 0.13, pad - 0.15, gate_x + 0.13, strap[unit.gate])
-    via_up(shapes, gate_x, strap[unit.gate])
-    for n, net in enumerate(unit.nets):
-        shapes.box("met2", x + 0.1, strap[net] - 0.2, x + unit.width - 0.1, strap[net] + 0.2)
-        riser = x + (n + 0.5) * SLOT
-        shapes.cut("via2", riser, strap[net], 0.2)
-        risers.append((net, riser, strap[net]))
-
-
 def mos_block(units, body):
     """Transistors of one kind and one body in a row inside their own well or ring."""
     polarity, threshold = MOS[units[0].model]
-    isolated = polarity == "n" and body != "vss"
+    isolated = polarity == "n" and body != GROUND
     margin = 2 * SLOT if isolated else SLOT
     tallest = max(unit.finger for unit in units)
     inner = tallest + 1.1
@@ -294,10 +318,7 @@ def mos_block(units, body):
     shapes.box(implant, left + 0.15, -0.45, right - 0.15, inner - 0.15)
     if threshold:
         shapes.box(threshold, left + 0.2, -0.35, right - 0.2, inner - 0.2)
-    tie_x, tie_y = ring(shapes, left, -0.6, right, inner, 0.29, tap_implant)
-    shapes.box("met1", tie_x - 0.13, tie_y - 0.15, tie_x + 0.13, rows[3])
-    shapes.cut("mcon", tie_x, tie_y, 0.17)
-    via_up(shapes, tie_x, rows[3])
+    tie(shapes, *ring(shapes, left, -0.6, right, inner, 0.29, tap_implant), rows[3])
     strap_rows = [3]
     if polarity == "p":
         shapes.box("nwell", left - 0.49, -1.09, right + 0.49, inner + 0.49)
@@ -308,12 +329,9 @@ def mos_block(units, body):
         shapes.box("nwell", outer[0], outer[1], outer[2], outer[1] + 1.6)
         shapes.box("nwell", outer[0], outer[3] - 1.6, outer[2], outer[3])
         shapes.box("dnwell", outer[0] + 0.4, outer[1] + 0.4, outer[2] - 0.4, outer[3] - 0.4)
-        well_x, well_y = ring(shapes, outer[0] + 0.94, outer[1] + 0.94, outer[2] - 0.94, outer[3] - 0.94, 0.29, "nsdm")
-        shapes.box("met1", well_x - 0.13, well_y - 0.15, well_x + 0.13, rows[4])
-        shapes.cut("mcon", well_x, well_y, 0.17)
-        via_up(shapes, well_x, rows[4])
+        tie(shapes, *ring(shapes, outer[0] + 0.94, outer[1] + 0.94, outer[2] - 0.94, outer[3] - 0.94, 0.29, "nsdm"), rows[4])
         strap_rows.append(4)
-    for row, net, riser in zip(strap_rows, [body, "vdd"], [SLOT / 2 + SLOT * isolated, SLOT / 2]):
+    for row, net, riser in zip(strap_rows, [body, SUPPLY], [SLOT / 2 + SLOT * isolated, SLOT / 2]):
         shapes.box("met2", 0.1, rows[row] - 0.2, width - 0.1, rows[row] + 0.2)
         shapes.cut("via2", riser, rows[row], 0.2)
         risers.append((net, riser, rows[row]))
@@ -325,6 +343,8 @@ def mim_block(device):
     """A MIM capacitor: met3 bottom plate, capm, met4 top plate, both plates brought up on met3."""
     top, bottom = device.nodes[:2]
     width, length = microns(device.params["w"]), microns(device.params["l"])
+    if min(width, length) < 3:
+        sys.exit(f"{device.name}: a MIM capacitor under 3 um a side has no room for its risers")
     shapes, left = Shapes(), 2 * SLOT
     shapes.box("capm", left, 0, left + width, length)
     shapes.box("met3", left - 0.2, -0.2, left + width + 0.2, length + 0.2)
@@ -341,10 +361,12 @@ def mim_block(device):
 
 
 def resistor_block(device):
-    """An xhigh_po resistor cut into an even number of equal segments in series."""
+    """A high_po or xhigh_po resistor cut into an even number of equal segments in series."""
     ends = device.nodes[:2]
-    width, length = microns(device.params["w"]), microns(device.params["l"])
-    segments = 2 * math.ceil(length / 40)
+    kind, fixed = RESISTOR.match(device.model).groups()
+    width = float(fixed[1:].replace("p", ".")) if fixed else microns(device.params["w"])
+    length = microns(device.params["l"])
+    segments = 2 * math.ceil(length / 20)
     piece, pitch, head = length / segments, width + 0.48, 2.0
     shapes, left = Shapes(), 2 * SLOT
     inner = piece + head + 0.56
@@ -362,26 +384,26 @@ def resistor_block(device):
         elif n + 1 < segments:
             shapes.box("li", x0, piece + head - 1.0, x0 + pitch + width, piece + head + 0.08)
     right = left + (segments - 1) * pitch + width
-    shapes.box("urpm", left - 0.46, -head - 0.28, right + 0.46, piece + head + 0.28)
+    implant = "urpm" if kind == "xhigh" else "rpm"
+    shapes.box(implant, left - 0.46, -head - 0.28, right + 0.46, piece + head + 0.28)
     shapes.box("psdm", left - 0.48, -inner, right + 0.48, inner)
-    tie_x, tie_y = ring(shapes, left - 0.48, -inner, right + 0.48, inner, 0.29, "psdm")
+    corner = ring(shapes, left - 0.48, -inner, right + 0.48, inner, 0.29, "psdm")
     block_width = SLOT * math.ceil((right + 0.77 + left) / SLOT)
 
-    risers = []
+    risers, slot = [], 1
     for row, (centre, net) in enumerate(zip([left + width / 2, right - width / 2], ends)):
         shapes.cuts("mcon", 0.17, 0.36, centre - 0.085, piece + 0.06, centre + 0.085, piece + head - 0.06)
         shapes.box("met1", centre - 0.13, piece, centre + 0.13, rows[row])
         via_up(shapes, centre, rows[row])
-        riser = (math.floor(centre / SLOT) + 0.5) * SLOT
+        slot = max(math.floor(centre / SLOT), slot + 1)
+        riser = (slot + 0.5) * SLOT
         shapes.box("met2", min(riser, centre) - 0.3, rows[row] - 0.2, max(riser, centre) + 0.3, rows[row] + 0.2)
         shapes.cut("via2", riser, rows[row], 0.2)
         risers.append((net, riser, rows[row]))
-    shapes.box("met1", tie_x - 0.13, tie_y - 0.15, tie_x + 0.13, rows[2])
-    shapes.cut("mcon", tie_x, tie_y, 0.17)
-    via_up(shapes, tie_x, rows[2])
+    tie(shapes, *corner, rows[2])
     shapes.box("met2", 0.1, rows[2] - 0.2, block_width - 0.1, rows[2] + 0.2)
     shapes.cut("via2", SLOT / 2, rows[2], 0.2)
-    risers.append(("vss", SLOT / 2, rows[2]))
+    risers.append((GROUND, SLOT / 2, rows[2]))
     return Block("substrate", block_width, rows[2] + 0.5, shapes, risers)
 
 
@@ -396,13 +418,13 @@ def blocks_of(devices):
             print(f"note: pair {first}, {second} is not in the netlist; drawn as ordinary devices")
             continue
         a, b = units_of(named[first])[0], units_of(named[second])[0]
-        if a.fingers == 1:
-            a = Unit(a.name, a.model, a.drain, a.gate, a.source, a.body, a.finger / 2, a.length, 2)
-            b = Unit(b.name, b.model, b.drain, b.gate, b.source, b.body, b.finger / 2, b.length, 2)
-        half = Unit(a.name, a.model, a.drain, a.gate, a.source, a.body, a.finger, a.length, a.fingers // 2)
-        dummy = Unit(a.name + "_dummy", a.model, a.source, a.source, a.source, a.body, a.finger, a.length, 1)
+        fingers = 4 * math.ceil(a.fingers / 4)
+        if a.source != b.source or (a.model, a.finger, a.length, a.fingers) != (b.model, b.finger, b.length, b.fingers):
+            sys.exit(f"pair {first}, {second}: the two differ in size, kind or source")
+        a, b = a.split(fingers), b.split(fingers)
+        halves = replace(a, fingers=fingers // 2, dummies=(True, False)), replace(a, fingers=fingers // 2, dummies=(False, True))
         polarity = MOS[a.model][0]
-        blocks[polarity] += [mos_block([dummy, half], a.body), mos_block([b], b.body), mos_block([half, dummy], a.body)]
+        blocks[polarity] += [mos_block([halves[0]], a.body), mos_block([b], b.body), mos_block([halves[1]], a.body)]
         paired |= {first, second}
 
     groups = {}
