@@ -40,7 +40,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 RESISTOR = re.compile(r"sky130_fd_pr__res_(x?high)_po(_\dp\d\d)?$")
 
 SLOT = 1.4          # pitch of the met3 risers in one row; the other row is offset by half
-STRAP = 0.8         # pitch of the met2 straps and of the channel tracks
+STRAP = 0.6         # pitch of the met2 straps and of the channel tracks
 SD = 0.30           # source and drain width between gates
 FINGER_MAX = 8.0    # wider fingers are split so that every diffusion stays near a tap
 
@@ -290,11 +290,15 @@ def mos_unit(shapes, unit, x, rows, risers):
 
 @dataclass
 class Block:
-    kind: str                 # nwell, dnwell, substrate or metal: what sets its distance to the next block
+    kind: str                 # nwell, dnwell, substrate or mim: what sets its distance to the next block
     width: float
     top: float                # y of the edge that faces the channel
     shapes: Shapes
     risers: list = field(default_factory=list)   # (net, x, y) where a met3 riser to the channel starts
+
+    @property
+    def depth(self):
+        return self.top - min(box[2] for box in self.shapes.boxes)
 
 
 def mos_block(units, body):
@@ -357,7 +361,7 @@ def mim_block(device):
     shapes.cut("via3", stub, length + 1.8, 0.2)
     shapes.box("met3", stub - 0.17, length + 1.55, stub + 0.17, block_top)
     block_width = SLOT * math.ceil((width + 2 * left) / SLOT)
-    return Block("metal", block_width, block_top, shapes, [(bottom, plate, block_top), (top, stub, block_top)])
+    return Block("mim", block_width, block_top, shapes, [(bottom, plate, block_top), (top, stub, block_top)])
 
 
 def resistor_block(device):
@@ -410,9 +414,9 @@ def resistor_block(device):
 # floorplan
 
 def blocks_of(devices):
-    """One block for each well; the pairs' halves in wells of their own; one block per capacitor and resistor."""
+    """Lists of blocks that stay together: a pair's three wells, or one well, capacitor or resistor."""
     named = {device.name: device for device in devices}
-    paired, blocks = set(), {"n": [], "p": [], "metal": []}
+    paired, items = set(), []
     for first, second in PAIRS:
         if first not in named or second not in named:
             print(f"note: pair {first}, {second} is not in the netlist; drawn as ordinary devices")
@@ -423,8 +427,7 @@ def blocks_of(devices):
             sys.exit(f"pair {first}, {second}: the two differ in size, kind or source")
         a, b = a.split(fingers), b.split(fingers)
         halves = replace(a, fingers=fingers // 2, dummies=(True, False)), replace(a, fingers=fingers // 2, dummies=(False, True))
-        polarity = MOS[a.model][0]
-        blocks[polarity] += [mos_block([halves[0]], a.body), mos_block([b], b.body), mos_block([halves[1]], a.body)]
+        items.append([mos_block([halves[0]], a.body), mos_block([b], b.body), mos_block([halves[1]], a.body)])
         paired |= {first, second}
 
     groups = {}
@@ -432,17 +435,16 @@ def blocks_of(devices):
         if device.name in paired:
             continue
         if device.model in MOS:
-            groups.setdefault((MOS[device.model][0], device.model, device.nodes[3]), []).extend(units_of(device))
+            groups.setdefault((device.model, device.nodes[3]), []).extend(units_of(device))
         elif device.model == MIM:
             copies = int(number(device.params.get("mf", "1"))) * int(number(device.params.get("m", "1")))
-            blocks["metal"] += [mim_block(device) for _ in range(copies)]
+            items += [[mim_block(device)] for _ in range(copies)]
         elif RESISTOR.match(device.model):
-            blocks["metal"].append(resistor_block(device))
+            items.append([resistor_block(device)])
         else:
             sys.exit(f"{device.name}: no drawing for {device.model}")
-    for (polarity, _, body), units in groups.items():
-        blocks[polarity].append(mos_block(units, body))
-    return blocks
+    items += [[mos_block(units, body)] for (_, body), units in groups.items()]
+    return items
 
 
 def gap(left, right):
@@ -451,18 +453,18 @@ def gap(left, right):
     return SLOT
 
 
-def rows_of(blocks):
-    """PMOS along the top, NMOS, resistors and capacitors along the bottom, the longer row trimmed to balance."""
-    top, bottom = list(blocks["p"]), list(blocks["n"]) + list(blocks["metal"])
+def length(row):
+    return sum(block.width for block in row) + sum(gap(a, b) for a, b in zip(row, row[1:]))
 
-    def length(row):
-        return sum(block.width for block in row) + sum(gap(a, b) for a, b in zip(row, row[1:]))
 
-    while bottom and length(top) + bottom[-1].width < length(bottom) - bottom[-1].width:
-        top.append(bottom.pop())
-    while top and length(bottom) + top[-1].width < length(top) - top[-1].width:
-        bottom.append(top.pop())
-    return bottom, top
+def rows_of(items):
+    """The deep blocks along the bottom; the rest, widest first, into the shorter row, deep n-wells side by side."""
+    deep = max(block.depth for item in items for block in item) * 0.6
+    rows = [[item for item in items if max(block.depth for block in item) > deep], []]
+    for item in sorted((item for item in items if item not in rows[0]), key=lambda item: -length(item)):
+        min(rows, key=lambda row: length([block for item in row for block in item])).append(item)
+    order = ["nwell", "substrate", "dnwell", "mim"]
+    return [[block for item in sorted(row, key=lambda item: order.index(item[0].kind)) for block in item] for row in rows]
 
 
 def tracks_of(spans):
@@ -480,8 +482,7 @@ def tracks_of(spans):
 
 
 def draw(ports, devices):
-    blocks = blocks_of(devices)
-    bottom, top = rows_of(blocks)
+    bottom, top = rows_of(blocks_of(devices))
     placed = []
     for row, offset in ((bottom, 0.0), (top, SLOT / 2)):
         x = SLOT + offset

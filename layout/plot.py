@@ -1,5 +1,3 @@
-"""Write a picture of the drawn core, for the documents. Runs under the Python that has the klayout module."""
-
 import os
 import sys
 from pathlib import Path
