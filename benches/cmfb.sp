@@ -57,6 +57,18 @@ foreach level 0.1666667 0.5 0.8333333
   let pm_deg = min(pm_first, pm_last)
   print pm_first pm_last pm_deg
 end
+* stage currents at the last point, from the devices that meet each stage's nets
+listing e > listing.txt
+foreach group first_p first_m gain output bias
+  set devices = ( `python3 $ROOT/benches/stages.py listing.txt $group` )
+  let total = 0
+  foreach device $devices
+    let total = total + abs(@{$device}[id])
+  end
+  let stage_{$group}_na = total*1e9
+  print stage_{$group}_na
+end
+
 .endc
 
 .end

@@ -30,6 +30,18 @@ meas tran err_low find err at=8.9m
 meas tran iref_pin find v(iref) at=4.9m
 let iref_pin_mv = iref_pin*1e3
 print iref_pin_mv
+
+* stage currents at the last point, from the devices that meet each stage's nets
+listing e > listing.txt
+foreach group first_p first_m gain output bias
+  set devices = ( `python3 $ROOT/benches/stages.py listing.txt $group` )
+  let total = 0
+  foreach device $devices
+    let total = total + abs(@{$device}[id])
+  end
+  let stage_{$group}_na = total*1e9
+  print stage_{$group}_na
+end
 .endc
 
 .end

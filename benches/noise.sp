@@ -26,6 +26,17 @@ setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata noise.dat inoise_spectrum
+* stage currents at the last point, from the devices that meet each stage's nets
+listing e > listing.txt
+foreach group first_p first_m gain output bias
+  set devices = ( `python3 $ROOT/benches/stages.py listing.txt $group` )
+  let total = 0
+  foreach device $devices
+    let total = total + abs(@{$device}[id])
+  end
+  let stage_{$group}_na = total*1e9
+  print stage_{$group}_na
+end
 .endc
 
 .end

@@ -53,6 +53,18 @@ foreach level 0.1666667 0.5 0.8333333
   let cm2_offset_mv = 1000*(v(xota.cm2) - 0.5*(v(xota.o2p) + v(xota.o2m)))
   let in_mv = 1000*v(inp)
   print in_mv o1_cm_mv cm2_offset_mv
+
+  * stage currents at the last point, from the devices that meet each stage's nets
+  listing e > listing.txt
+  foreach group first_p first_m gain output bias
+    set devices = ( `python3 $ROOT/benches/stages.py listing.txt $group` )
+    let total = 0
+    foreach device $devices
+      let total = total + abs(@{$device}[id])
+    end
+    let stage_{$group}_na = total*1e9
+    print stage_{$group}_na
+  end
   ac dec 40 0.01 1meg
   let loop = -v(out)/v(acin)
   let loop_db = db(loop)

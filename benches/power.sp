@@ -21,6 +21,21 @@ xbuf vdd 0 in out pd iref cenra_buffer
 cload out 0 20p
 
 .control
+
+* running operating point
+op
+* stage currents while running, from the devices that meet each stage's nets
+listing e > listing.txt
+foreach group first_p first_m gain output bias
+  set devices = ( `python3 $ROOT/benches/stages.py listing.txt $group` )
+  let total = 0
+  foreach device $devices
+    let total = total + abs(@{$device}[id])
+  end
+  let stage_{$group}_na = total*1e9
+  print stage_{$group}_na
+end
+
 tran 2u 12m 0 20u
 meas tran idd_run avg i(vdd) from=1m to=2m
 meas tran idd_down avg i(vdd) from=11.5m to=12m

@@ -33,6 +33,18 @@ tran 1u 6m 0 2u
 meas tran ripple pp v(out) from=5.7m to=6m
 let sample_ripple_uv = 1e6*ripple
 print sample_ripple_uv
+* stage currents at the last point, from the devices that meet each stage's nets
+listing e > listing.txt
+foreach group first_p first_m gain output bias
+  set devices = ( `python3 $ROOT/benches/stages.py listing.txt $group` )
+  let total = 0
+  foreach device $devices
+    let total = total + abs(@{$device}[id])
+  end
+  let stage_{$group}_na = total*1e9
+  print stage_{$group}_na
+end
+
 .endc
 
 .end

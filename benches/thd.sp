@@ -24,6 +24,18 @@ cload out 0 20p
 * 20 ms of settling, then four whole periods; 10 us steps keep the
 * interpolation error far below the harmonics
 tran 10u 60m 0 10u
+* stage currents at the last point, from the devices that meet each stage's nets
+listing e > listing.txt
+foreach group first_p first_m gain output bias
+  set devices = ( `python3 $ROOT/benches/stages.py listing.txt $group` )
+  let total = 0
+  foreach device $devices
+    let total = total + abs(@{$device}[id])
+  end
+  let stage_{$group}_na = total*1e9
+  print stage_{$group}_na
+end
+
 set wr_singlescale
 set wr_vecnames
 wrdata thd.dat v(out)

@@ -32,6 +32,18 @@ op
 let out_op_low = v(out)
 print out_op_low
 tran 2u 13.2m 0 5u
+* stage currents at the last point, from the devices that meet each stage's nets
+listing e > listing.txt
+foreach group first_p first_m gain output bias
+  set devices = ( `python3 $ROOT/benches/stages.py listing.txt $group` )
+  let total = 0
+  foreach device $devices
+    let total = total + abs(@{$device}[id])
+  end
+  let stage_{$group}_na = total*1e9
+  print stage_{$group}_na
+end
+
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(out) v(xbuf.xota.cmfb) v(xbuf.vbg) v(xbuf.vbb)
