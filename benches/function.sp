@@ -31,6 +31,15 @@ meas tran iref_pin find v(iref) at=4.9m
 let iref_pin_mv = iref_pin*1e3
 print iref_pin_mv
 
+* the reference amplifier drives vbg, and vbb follows it
+meas tran vbg_level find v(xbuf.vbg) at=4.9m
+meas tran vbb_level find v(xbuf.vbb) at=4.9m
+meas tran vbi_level find v(xbuf.vbi) at=4.9m
+let vbg_mv = vbg_level*1e3
+let vbb_mv = vbb_level*1e3
+let vbi_mv = vbi_level*1e3
+print vbg_mv vbb_mv vbi_mv
+
 * stage currents at the last point, from the devices that meet each stage's nets
 listing e > listing.txt
 foreach group first_p first_m gain output bias
