@@ -2,39 +2,42 @@
 
 .subckt cenra_input_stage vdd vss inp inm o1p o1m cmfb cm2 vbi vbg vbb vref
 
-* body-driven complementary pair, 5 nA a side
-* pmos: 0.1 nA/um keeps vsg near 0.17 V at tt, L=4 for gds/id 0.45, 192 um2 for matching
-xmp1p o1p vbi vdd inp sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
-xmp1m o1m vbi vdd inm sky130_fd_pr__pfet_01v8_lvt w=48 l=4 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
-* nmos: L=4 for gds/id 0.3, cmfb near 0.25 V at 5 nA
-xmn1p o1p cmfb vss inp sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmn1m o1m cmfb vss inm sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* pair current cap
+* eight units on vbg, in triode at ss_cold; at ff_hot with in at vdd/6 the pair
+* would carry several times its share at vbi = vdd, and this device saturates first
+xmcap tail vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 
-* p-well to deep n-well junctions, as their zero-bias capacitance (0.58 fF/um2,
-* 0.037 fF/um): the kit's pw2dn diode stops every transient of the core in ngspice
-cdwp inp vdd 2.42e-14
-cdwm inm vdd 2.42e-14
+* body-driven pmos pair, 5 nA a side
+* 64 units of w=4 l=2 each, sized for ss_cold with in at 5vdd/6, where vbi reaches vss.
+* The vbi replica is a quarter of the pair and its cap, so all three change together
+xmp1p o1p vbi tail inp sky130_fd_pr__pfet_01v8_lvt w=256 l=2 nf=64 ad=74.24 as=74.24 pd=549.12 ps=549.12
+xmp1m o1m vbi tail inm sky130_fd_pr__pfet_01v8_lvt w=256 l=2 nf=64 ad=74.24 as=74.24 pd=549.12 ps=549.12
 
-* error amplifier, body-driven, 10 nA a branch
-* vref on the bodies of the reference branch, cm2 on the output branch
-xmpea ea vbg vdd vref sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
-xmpeb cmfb vbg vdd cm2 sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
-xmnea ea ea vss vref sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmneb cmfb ea vss cm2 sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-cdwr vref vdd 7.48e-15
-cdwc cm2 vdd 7.48e-15
+* body-driven nmos
+* w/l = 64 keeps cmfb below 0.24 V at ss_cold with in at vdd/6. A larger source area
+* would raise the forward well current, which flows through the electrode, at ff_hot
+* with in at 5vdd/6
+xmn1p o1p cmfb vss inp sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+xmn1m o1m cmfb vss inm sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
 
-* cmfb is a mirror gate: a 5 nA diode at the input nmos density takes the
-* error current, so the loop gain stays near 36 dB and the o1 node dominates
-* the diode sits in the inp p-well, so the mirror follows the input level; on
-* inm it would feed the output back around the miller capacitor
-xmped cmfb vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
-xmned cmfb cmfb vss inp sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* error amplifier
+* body-driven pmos on vref and cm2, two units each; with their wells at mid-rail these
+* run 0.9 nA at ss_cold and 12 nA at ff_hot
+xmpea ea vbg vdd vref sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xmpeb cmfb vbg vdd cm2 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* mirror on the substrate: a driven well on cm2 would draw its junction current from the
+* pseudoresistors
+xmnea ea ea vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xmneb cmfb ea vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
-* wire loads
-cwo1p o1p vss 5f
-cwo1m o1m vss 5f
-cwcmfb cmfb vss 5f
-cwea ea vss 2f
+* cmfb mirror gate
+* a quarter of one input side, its own cap and eight pair units with the well on inp,
+* into a diode at a quarter of the input nmos. The mirror then follows the pair current
+* over the corners, and the error amplifier only trims it. The diode sits in the inp
+* p-well so that the mirror follows the input level; on inm it would feed the output
+* back around the miller capacitor
+xmfc fcap vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfp cmfb vbi fcap inp sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
+xmned cmfb cmfb vss inp sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 .ends cenra_input_stage

@@ -3,23 +3,28 @@
 .include cenra_input_stage.spice
 .include cenra_gain_stage.spice
 .include cenra_output_stage.spice
+.include cenra_output_reference.spice
 .include cenra_compensation.spice
 .include cenra_power_down.spice
 
 .subckt cenra_ota vdd vss inp inm out pd ready vbi vbg vbb vref
 
-* supply cut-off for the three stages, off while pd is high
-* the block's ports carry no switched rail, so the header sits here
-* lvt, since a regular-vt pmos barely conducts at vsg = 0.3 V; 4 mV drop at tt
-xmcut vddc pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+* footer drive
+xmip pdb pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xmin pdb pd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xin vddc vss inp inm o1p o1m cmfb cm2 vbi vbg vbb vref cenra_input_stage
-xgain vddc vss o1p o1m o2p o2m cm2 vbg vbb cenra_gain_stage
-xout vddc vss o2p o2m out vbg cenra_output_stage
+* supply cut-off, an nmos footer under every stage
+* its p-well takes one unit and settles where the source junction carries it, near vdd
+* at ss_cold, which keeps the drop near 3 mV there with 158 units
+xmfoot vssc pdb vss fb sky130_fd_pr__nfet_01v8_lvt w=632 l=1 nf=158 ad=183.28 as=183.28 pd=1355.64 ps=1355.64
+xmfb fb vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfbn fb pd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xin vdd vssc inp inm o1p o1m cmfb cm2 vbi vbg vbb vref cenra_input_stage
+xgain vdd vssc o1p o1m o2p o2m cm2 vbg vbb vref cmb cenra_gain_stage
+xref vdd vssc dio cmb vbg vbb ready vbo cenra_output_reference
+xout vdd vssc o2p o2m out vbo vbg vbb dio cmb cenra_output_stage
 xcomp o1p o1m o2p o2m out cenra_compensation
 xpd vdd vss pd ready o1p o1m o2p o2m cm2 out vref cenra_power_down
-
-* wire load of the cut rail
-cwvddc vddc vss 20f
 
 .ends cenra_ota

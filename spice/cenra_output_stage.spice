@@ -1,22 +1,25 @@
 * cenra output stage, differential to single-ended
 
-.subckt cenra_output_stage vdd vss o2p o2m out vbg
+.subckt cenra_output_stage vdd vss o2p o2m out vbo vbg vbb dio cmb
 
-* body-driven pmos, 100 units of the vbg mirror, wells on o2
-* 100 nA a branch gives gmb near 0.7 uS each, output pole near 11 kHz at 20 pF
-xmp3d dio vbg vdd o2p sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=100 ad=116 as=116 pd=858 ps=858
-xmp3o out vbg vdd o2m sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=100 ad=116 as=116 pd=858 ps=858
+* shared current cap, 400 units on vbg
+* in triode at ss_cold and tt; at ff_hot a pmos with its well at mid-rail carries
+* several nA at vsg = 0, and this device saturates first and holds the stage near
+* twice its typical current
+xmt3a top vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=100 ad=116 as=116 pd=858 ps=858
+xmt3b top vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=100 ad=116 as=116 pd=858 ps=858
+xmt3c top vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=100 ad=116 as=116 pd=858 ps=858
+xmt3d top vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=100 ad=116 as=116 pd=858 ps=858
 
-* nmos mirror, bodies on o2, vgs near 0.21 V at 100 nA
-xmn3d dio dio vss o2p sky130_fd_pr__nfet_01v8_lvt w=200 l=2 nf=20 ad=58 as=58 pd=411.6 ps=411.6
-xmn3o out dio vss o2m sky130_fd_pr__nfet_01v8_lvt w=200 l=2 nf=20 ad=58 as=58 pd=411.6 ps=411.6
-* p-well to deep n-well junctions, as their zero-bias capacitance (0.58 fF/um2,
-* 0.037 fF/um): the kit's pw2dn diode stops every transient of the core in ngspice
-cdwd o2p vdd 3.52e-13
-cdwo o2m vdd 3.52e-13
+* body-driven pmos, wells on o2, 96 units of L = 2 um a side on the output reference
+xmp3d dio vbo top o2p sky130_fd_pr__pfet_01v8_lvt w=384 l=2 nf=96 ad=111.36 as=111.36 pd=823.68 ps=823.68
+xmp3o out vbo top o2m sky130_fd_pr__pfet_01v8_lvt w=384 l=2 nf=96 ad=111.36 as=111.36 pd=823.68 ps=823.68
 
-* wire loads
-cwdio dio vss 10f
-cwout out vss 10f
+* nmos mirror on the gain stage's well
+* on o2 each p-well junction would draw 7 nA and load o2 with 170 nS at ff_hot, more
+* than the gain stage's own gm. cmb is forward-biased only where the stage needs it,
+* at ss_cold
+xmn3d dio dio vss cmb sky130_fd_pr__nfet_01v8_lvt w=800 l=2 nf=80 ad=232 as=232 pd=1646.4 ps=1646.4
+xmn3o out dio vss cmb sky130_fd_pr__nfet_01v8_lvt w=800 l=2 nf=80 ad=232 as=232 pd=1646.4 ps=1646.4
 
 .ends cenra_output_stage

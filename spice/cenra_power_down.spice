@@ -13,19 +13,19 @@ xmrn hold ready vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 p
 * o1 clamps to vref, near the operating level of one gain-stage vgs: the stages sit
 * behind the cut-off, so the gain stage cannot turn on, and o1 does not have to
 * slew up through the miller capacitors at release
-xmc1pp o1p ready vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc1pp o1p ready vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmc1pn o1p hold vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmc1mp o1m ready vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc1mp o1m ready vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmc1mn o1m hold vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * holds to vref, transmission gates; cmfb is left free so that its own
 * capacitance keeps the level it ran at
 * the pmos carries the hold, since its vsg is the larger at mid-rail
-xmh2pp o2p ready vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmh2pp o2p ready vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmh2pn o2p hold vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmh2mp o2m ready vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmh2mp o2m ready vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmh2mn o2m hold vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmhcp cm2 ready vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhcp cm2 ready vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmhcn cm2 hold vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output park: a symmetric pair of diode-connected pmos across the supply,
@@ -36,12 +36,5 @@ xmkl park_bot vss park park sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 
 xmkb park_bot pd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkop out pdb park vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmkon out pd park vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* wire loads
-cwpdb pdb vss 5f
-cwhold hold vss 2f
-cwpark park vss 2f
-cwpt park_top vss 1f
-cwpbt park_bot vss 1f
 
 .ends cenra_power_down
