@@ -21,14 +21,15 @@ xmn1p o1p cmfb vss inp sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=18.56 as=18.
 xmn1m o1m cmfb vss inm sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
 
 * error amplifier
-* body-driven pmos on vref and cm2, two units each; with their wells at mid-rail these
-* run 0.9 nA at ss_cold and 12 nA at ff_hot
-xmpea ea vbg vdd vref sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xmpeb cmfb vbg vdd cm2 sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* body-driven pmos on vref and cm2, one unit each; with their wells at mid-rail these
+* run 0.45 nA at ss_cold and 6 nA at ff_hot. Two units each took the cmfb phase margin
+* below 45 deg at tt and ff_hot
+xmpea ea vbg vdd vref sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpeb cmfb vbg vdd cm2 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * mirror on the substrate: a driven well on cm2 would draw its junction current from the
 * pseudoresistors
-xmnea ea ea vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xmneb cmfb ea vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xmnea ea ea vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xmneb cmfb ea vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * cmfb mirror gate
 * a quarter of one input side, its own cap and eight pair units with the well on inp,
