@@ -3,9 +3,9 @@
 .subckt cenra_input_stage vdd vss inp inm o1p o1m cmfb cm2 vbi vbg vbb vref
 
 * pair current cap
-* eight units on vbg, in triode at ss_cold; at ff_hot with in at vdd/6 the pair
+* 12 units on vbg, in triode at ss_cold; at ff_hot with in at vdd/6 the pair
 * would carry several times its share at vbi = vdd, and this device saturates first
-xmcap tail vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+xmcap tail vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
 
 * body-driven pmos pair, 5 nA a side
 * 64 units of w=4 l=2 each, sized for ss_cold with in at 5vdd/6, where vbi reaches vss.

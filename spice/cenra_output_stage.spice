@@ -2,14 +2,14 @@
 
 .subckt cenra_output_stage vdd vss o2p o2m out vbo vbg vbb dio cmb
 
-* shared current cap, 400 units on vbg
+* shared current cap, 320 units on vbg
 * in triode at ss_cold and tt; at ff_hot a pmos with its well at mid-rail carries
 * several nA at vsg = 0, and this device saturates first and holds the stage near
 * twice its typical current
-xmt3a top vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=100 ad=116 as=116 pd=858 ps=858
-xmt3b top vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=100 ad=116 as=116 pd=858 ps=858
-xmt3c top vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=100 ad=116 as=116 pd=858 ps=858
-xmt3d top vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=100 ad=116 as=116 pd=858 ps=858
+xmt3a top vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=80 ad=92.8 as=92.8 pd=686.4 ps=686.4
+xmt3b top vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=80 ad=92.8 as=92.8 pd=686.4 ps=686.4
+xmt3c top vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=80 ad=92.8 as=92.8 pd=686.4 ps=686.4
+xmt3d top vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=80 ad=92.8 as=92.8 pd=686.4 ps=686.4
 
 * body-driven pmos, wells on o2, 96 units of L = 2 um a side on the output reference
 xmp3d dio vbo top o2p sky130_fd_pr__pfet_01v8_lvt w=384 l=2 nf=96 ad=111.36 as=111.36 pd=823.68 ps=823.68
