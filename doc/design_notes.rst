@@ -75,26 +75,59 @@ Signs
 Gain
 ----
 
-At vdd/2 the stages give 23, 22 and 18 dB (Gmb1/Go1 = 72/4.9 nS, Gm2/Go2 = 812/62 nS,
-Gmb3/Go3 = 1.41/0.19 uS at tt). The PMOS current sources, L = 1 um at gds/ID of
-1.4 per V, hold stages 2 and 3 down. At vdd/6 and 5vdd/6 the output NMOS or PMOS
-has only 50 mV across it, less than the four thermal voltages that weak-inversion
-saturation needs, and the third stage falls to a gain of two or three.
+The gain is judged at the worst of vdd/6, vdd/2 and 5vdd/6 in the ``openloop`` bench.
+The figures in this section are from the schematic under a behavioural stand-in for
+the regulated bias generator (a unit ``pfet_01v8_lvt`` W = 4 um, L = 1 um on ``vbg``
+and ``vbb`` held at 2.35 nA, ``vbi`` from the plan's replica sunk by 2.5 nA), each from
+``signoff sim signoff/cenra.toml openloop --corner CORNER``.
 
-Attempts on the gain row, all at tt (``openloop``, schematic), at vdd/6, vdd/2 and
-5vdd/6:
+At vdd/2 and tt the stages give 19.5, 22.3 and 14.6 dB, from the differential input to
+o1, from o1 to o2 and from o2 to the output. At vdd/6 the output NMOS, and at 5vdd/6
+the output PMOS, has about 50 mV across it, less than the three to four thermal
+voltages that weak-inversion saturation needs, and the third stage falls to 4.0 and
+-4.6 dB. The first stage falls at the corners as well: at ss_cold o1 sits within
+60 mV of the pair's source, and at ff_hot the input NMOS drives o1 down to about
+95 mV, so the stage gives 0.2 to 11.4 dB at ss_cold and 10.5 to 15.5 dB at ff_hot.
 
-1. First cut, input PMOS at L = 2 um: 56.2, 64.1 and 47.5 dB.
-2. Input PMOS and the ``vbi`` reference at L = 4 um, pseudoresistors at half the
-   width: 58.4, 66.6 and 50.1 dB. This is the present design.
-3. Every PMOS source and its reference at L = 2 um and twice the width, tried in a
-   copy and not taken: 61.4, 74.5 and 55.7 dB, but the phase margin at vdd/2 fell to
-   28 degrees and the output rang by 47 mV with the sampling switch open, so the
-   compensation would have to be sized again for about four times the o2
-   capacitance.
+.. list-table:: Open-loop gain in dB at vdd/6, vdd/2 and 5vdd/6
+   :header-rows: 1
 
-The swing ends stay short of 66 dB in every attempt, for the saturation reason
-above.
+   * - Design
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Present design: gain-stage loads of eight L = 1 um units, output pair at
+       L = 2 um, output NMOS mirror at L = 2 um
+     - 46.1, 56.4, 36.0
+     - 36.5, 51.0, 30.5
+     - 34.0, 48.9, 20.2
+   * - Try 1: gain-stage loads at L = 2 um and twice the width, the well-bias feed
+       likewise
+     - 49.2, 59.6, 39.0
+     - 34.1, 54.5, 33.5
+     - 36.3, 50.5, 20.8
+   * - Try 2: try 1, and the output NMOS mirror and its current sense at L = 4 um and
+       twice the width
+     - 49.6, 60.6, 39.1
+     - 39.2, 53.6, 33.5
+     - 36.9, 51.4, 20.9
+   * - Try 3: try 1, and the output PMOS pair at L = 4 um and twice the width
+     - 49.6, 62.4, 40.7
+     - 38.7, 57.1, 35.3
+     - 35.4, 51.6, 22.5
+
+None of the tries was taken. Try 1 took the ``cmfb`` phase margin at ff_hot to
+32.6 degrees (``cmfb`` bench), because the higher o2 resistance raises the
+common-mode loop gain as well. Try 2 took the main loop's phase margin at ff_hot to
+43 degrees, through the larger ``dio`` capacitance, and try 3 to 29 degrees at vdd/6
+with four times the o2 well capacitance (its vdd/2 margin gave no reading).
+
+Longer loads add 2 to 4 dB and leave the swing ends about 45 dB short. What limits
+the gain there is headroom, not output resistance. Within 55 mV of a rail the output
+device is in triode whatever its length, and at ss_cold and ff_hot the first stage
+works at the edge of its window between the gain stage's VGS and the pair's source.
+The regulated bias spreads that VGS over about 90 mV between the corners even with
+the gain-stage well regulated.
 
 Common-mode loops
 -----------------
