@@ -6,7 +6,7 @@ stage. At ff_hot the o2 common mode sits near 0.18 V, so each p-well junction is
 forward-biased by that much. One device of the mirror's size (W = 800 um, L = 1 um)
 then draws 6.5 nA of junction current and loads its o2 node with 171 nS, more than
 the gain stage's own transconductance. The gain stage lost 7 to 9 nA a side to the
-wells, o1 fell to 35 to 60 mV and the buffer missed by 2 to 44 mV across the three
+wells, o1 fell to 35 to 60 mV and the buffer missed by 14 to 59 mV across the three
 input levels.
 
 Fix: the mirror's bodies moved to ``cmb``, the gain stage's regulated well, which is
