@@ -8,7 +8,7 @@ at 5vdd/6 settled to 1 mV in 1.89 ms.
 
 Fix: ``vbo`` is left at its running level through power-down, where nothing drives
 it, and the current-sense loop works with four units of pull-down. The same release
-settles in 817 us at ss_cold, 462 us at tt and 422 us at ff_hot.
+settles in 934 us at ss_cold, 494 us at tt and 422 us at ff_hot.
 
 The figures are from the schematic, in the ``wake`` bench, under a behavioural
 stand-in for the regulated bias generator.
