@@ -20,6 +20,13 @@ xbias vdd 0 iref pd out vbi vbg vbb vrefb ready cenra_bias
 xota vdd 0 inp out out pd ready vbi vbg vbb vref cenra_ota
 cload out 0 20p
 
+* p-well to deep n-well junctions of the core, as zero-bias capacitance: the kit's
+* pw2dn diode stops every transient in ngspice, and the drawn core holds no ideal parts
+cdw_inp inp vdd 1.04e-13
+cdw_inm out vdd 7.5e-14
+cdw_cmb xota.cmb vdd 3.11e-12
+cdw_fb xota.fb vdd 7.3e-13
+
 * the loop is never opened: an ac step on vref enters at the error amplifier alone, which
 * gives the rest of the loop as cm2/cmfb, and a current into cm2 gives the amplifier's
 * own gain as cmfb/cm2; their product is the loop gain at the amplifier's cm2 input

@@ -25,6 +25,13 @@ xbias vdd 0 iref pd out vbi vbg vbb vref ready cenra_bias
 xota vdd 0 inp inm out pd ready vbi vbg vbb vref cenra_ota
 cload out 0 20p
 
+* p-well to deep n-well junctions of the core, as zero-bias capacitance: the kit's
+* pw2dn diode stops every transient in ngspice, and the drawn core holds no ideal parts
+cdw_inp inp vdd 1.04e-13
+cdw_inm inm vdd 7.5e-14
+cdw_cmb xota.cmb vdd 3.11e-12
+cdw_fb xota.fb vdd 7.3e-13
+
 .control
 
 * mid-rail: offset, differential and common-mode gain at 10 mHz
