@@ -16,8 +16,9 @@ SUPPLY, GROUND = "vdd", "vss"   # the deep n-wells tie to the first, the substra
 # common-centroid pairs, drawn as dummy A B B A dummy with every finger alike
 PAIRS = [("xin_xmp1p", "xin_xmp1m"), ("xin_xmn1p", "xin_xmn1m")]
 
-# inner nets that the benches probe
-PROBED = ["o1p", "o1m", "o2p", "o2m", "cm2", "cmfb"]
+# inner nets that benches and the level above reach by name, matched on the name inside their own
+# subcircuit (tail finds xin_tail); ports and driven wells are labelled too
+PROBED = ["o1p", "o1m", "o2p", "o2m", "cm2", "cmfb", "cmb", "fb", "vssc", "vbo", "tail"]
 
 LAYERS = {
     "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44),
@@ -40,9 +41,13 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 RESISTOR = re.compile(r"sky130_fd_pr__res_(x?high)_po(_\dp\d\d)?$")
 
 SLOT = 1.4          # pitch of the met3 risers in one row; the other row is offset by half
-STRAP = 0.6         # pitch of the met2 straps and of the channel tracks
+STRAP = 0.6         # pitch of the met2 straps in a block
+TRACK = 1.0         # pitch of the channel tracks, wide because coupling between stage outputs costs phase margin
 SD = 0.30           # source and drain width between gates
 FINGER_MAX = 8.0    # wider fingers are split so that every diffusion stays near a tap
+TRUNK = 1.0         # pitch of the met3 trunks between bands
+BAND_GAP = 4 * SLOT
+ASPECT = 3.0
 
 
 # netlist
@@ -95,12 +100,15 @@ class Device:
     line: str
 
 
-def flatten(subcircuits, name, nets, prefix, devices, dropped):
+def flatten(subcircuits, name, nets, prefix, devices, dropped, leaves):
     ports, body = subcircuits[name]
     local = dict(zip(ports, nets))
 
     def net(node):
-        return local.get(node, node if node == "0" else prefix + node)
+        if node in local:
+            return local[node]
+        leaves[prefix + node] = node
+        return node if node == "0" else prefix + node
 
     for words in body:
         nodes = [word for word in words[1:] if "=" not in word]
@@ -111,7 +119,7 @@ def flatten(subcircuits, name, nets, prefix, devices, dropped):
         model = nodes.pop()
         wired = [net(node) for node in nodes]
         if model in subcircuits:
-            flatten(subcircuits, model, wired, prefix + words[0] + "_", devices, dropped)
+            flatten(subcircuits, model, wired, prefix + words[0] + "_", devices, dropped, leaves)
         elif model.startswith("sky130_fd_pr__"):
             text = " ".join([prefix + words[0], *wired, model, *(f"{key}={value}" for key, value in params.items())])
             devices.append(Device(prefix + words[0], model, wired, params, text))
@@ -122,9 +130,14 @@ def flatten(subcircuits, name, nets, prefix, devices, dropped):
 def read_core():
     subcircuits = read_spice(SOURCE, {})
     ports = subcircuits[TOP][0]
-    devices, dropped = [], []
-    flatten(subcircuits, TOP, ports, "", devices, dropped)
-    return ports, devices, dropped
+    devices, dropped, leaves = [], [], {}
+    flatten(subcircuits, TOP, ports, "", devices, dropped, leaves)
+    used = {node for device in devices for node in device.nodes}
+    wells = {device.nodes[3] for device in devices if device.model in MOS} - {SUPPLY, GROUND}
+    probed = {net for net in used if leaves.get(net) in PROBED}
+    for name in sorted(set(PROBED) - {leaves[net] for net in probed}):
+        print(f"note: no net {name} in the netlist to label")
+    return ports, devices, dropped, set(ports) | wells | probed
 
 
 def write_schematic(ports, devices, path):
@@ -413,7 +426,27 @@ def resistor_block(device):
 
 # floorplan
 
-def blocks_of(devices):
+def chunks(units, span):
+    """Units cut into runs that fit one well of at most span; a unit too long is split by fingers."""
+    isolated = MOS[units[0].model][0] == "n" and units[0].body != GROUND
+    room = span - 2 * (2 * SLOT if isolated else SLOT)
+    runs, run, left = [], [], room
+    for unit in units:
+        while unit.width > left:
+            fit = max((count for count in range(1, unit.fingers) if replace(unit, fingers=count).width <= left), default=0)
+            if fit:
+                run.append(replace(unit, fingers=fit))
+                unit = replace(unit, fingers=unit.fingers - fit)
+            elif not run:
+                sys.exit(f"{unit.name}: one finger does not fit in a row of {span:.0f} um")
+            runs.append(run)
+            run, left = [], room
+        run.append(unit)
+        left -= unit.width
+    return runs + [run] if run else runs
+
+
+def blocks_of(devices, span):
     """Lists of blocks that stay together: a pair's three wells, or one well, capacitor or resistor."""
     named = {device.name: device for device in devices}
     paired, items = set(), []
@@ -443,7 +476,7 @@ def blocks_of(devices):
             items.append([resistor_block(device)])
         else:
             sys.exit(f"{device.name}: no drawing for {device.model}")
-    items += [[mos_block(units, body)] for (_, body), units in groups.items()]
+    items += [[mos_block(run, body)] for (_, body), units in groups.items() for run in chunks(units, span)]
     return items
 
 
@@ -457,14 +490,28 @@ def length(row):
     return sum(block.width for block in row) + sum(gap(a, b) for a, b in zip(row, row[1:]))
 
 
-def rows_of(items):
-    """The deep blocks along the bottom; the rest, widest first, into the shorter row, deep n-wells side by side."""
-    deep = max(block.depth for item in items for block in item) * 0.6
-    rows = [[item for item in items if max(block.depth for block in item) > deep], []]
-    for item in sorted((item for item in items if item not in rows[0]), key=lambda item: -length(item)):
-        min(rows, key=lambda row: length([block for item in row for block in item])).append(item)
+def depth(item):
+    return max(block.depth for block in item)
+
+
+def arranged(row):
+    """Blocks of a row in order, deep n-wells side by side."""
     order = ["nwell", "substrate", "dnwell", "mim"]
-    return [[block for item in sorted(row, key=lambda item: order.index(item[0].kind)) for block in item] for row in rows]
+    return [block for item in sorted(row, key=lambda item: order.index(item[0].kind)) for block in item]
+
+
+def rows_of(items, span):
+    """First fit, deepest items first, so that each row holds blocks of like depth."""
+    rows = []
+    for item in sorted(items, key=lambda item: (-depth(item), -length(item))):
+        for row in rows:
+            if length(arranged(row + [item])) <= span:
+                row.append(item)
+                break
+        else:
+            rows.append([item])
+    rows.sort(key=lambda row: -max(depth(item) for item in row))
+    return [arranged(row) for row in rows]
 
 
 def tracks_of(spans):
@@ -481,44 +528,89 @@ def tracks_of(spans):
     return tracks
 
 
-def draw(ports, devices):
-    bottom, top = rows_of(blocks_of(devices))
+def draw(ports, labelled, rows):
+    """Bands of two rows facing a channel, stacked. Nets that leave a band, and the ports, run up met3 trunks at either side."""
+    bands = [rows[n:n + 2] for n in range(0, len(rows), 2)]
     placed = []
-    for row, offset in ((bottom, 0.0), (top, SLOT / 2)):
-        x = SLOT + offset
-        for n, block in enumerate(row):
-            if n:
-                x += gap(row[n - 1], block)
-            placed.append((block, x, row is top))
-            x += block.width
+    for level, band in enumerate(bands):
+        for row, offset in zip(band, (0.0, SLOT / 2)):
+            x = SLOT + offset
+            for n, block in enumerate(row):
+                if n:
+                    x += gap(row[n - 1], block)
+                placed.append((block, x, level, row is not band[0]))
+                x += block.width
 
-    risers = [(net, x + rx, ry - block.top, flipped) for block, x, flipped in placed for net, rx, ry in block.risers]
-    spans = {}
-    for net, x, _, _ in risers:
-        low, high = spans.get(net, (x, x))
-        spans[net] = (min(low, x), max(high, x))
-    for net in ports:
-        if net in spans:
-            spans[net] = (0.3, spans[net][1])
-    tracks = tracks_of(spans)
-    channel = (max(tracks.values()) + 2) * STRAP
+    risers = [(net, x + rx, ry - block.top, level, flipped)
+              for block, x, level, flipped in placed for net, rx, ry in block.risers]
+    reach, where = {}, {}
+    for net, x, _, level, _ in risers:
+        reach.setdefault(net, set()).add(level)
+        where.setdefault(net, []).append(x)
+    right = max(x + block.width for block, x, _, _ in placed)
+    trunk, sides = {}, [0, 0]
+    for net in reach:
+        if net in ports or len(reach[net]) > 1:
+            side = sum(where[net]) / len(where[net]) > right / 2
+            sides[side] += 1
+            trunk[net] = right + TRUNK * sides[side] if side else -TRUNK * sides[side]
 
-    cell = Shapes()
-    for block, x, flipped in placed:
-        cell.add(block.shapes, x, channel + block.top if flipped else -block.top, flipped)
+    cell, base, track_ys = Shapes(), 0.0, {}
+    for level, band in enumerate(bands):
+        spans = {}
+        for net, x, _, home, _ in risers:
+            if home == level:
+                anchor = trunk.get(net, x)
+                low, high = spans.get(net, (anchor, anchor))
+                spans[net] = (min(low, x), max(high, x))
+        tracks = tracks_of(spans)
+        channel = (max(tracks.values()) + 2) * TRACK
+        bottom = base + max(block.depth for block in band[0])
+        top = bottom + channel
 
-    def track_y(net):
-        return (tracks[net] + 1) * STRAP
+        for block, x, home, flipped in placed:
+            if home == level:
+                cell.add(block.shapes, x, top + block.top if flipped else bottom - block.top, flipped)
+        for net, (start, stop) in spans.items():
+            y = bottom + (tracks[net] + 1) * TRACK
+            track_ys.setdefault(net, []).append(y)
+            cell.box("met2", start - 0.3, y - 0.15, stop + 0.3, y + 0.15)
+            if net in labelled and len(track_ys[net]) == 1:
+                cell.text("met2", start, y, net)
+        for net, x, y, home, flipped in risers:
+            if home == level:
+                start, end = top - y if flipped else bottom + y, bottom + (tracks[net] + 1) * TRACK
+                cell.box("met3", x - 0.17, min(start, end) - 0.165, x + 0.17, max(start, end) + 0.165)
+                cell.cut("via2", x, end, 0.2)
+        base = top + (max(block.depth for block in band[1]) if len(band) > 1 else 0.0) + BAND_GAP
 
-    for net, (start, stop) in spans.items():
-        cell.box("met2", start - 0.3, track_y(net) - 0.2, stop + 0.3, track_y(net) + 0.2)
-        if net in ports or net in PROBED:
-            cell.text("met2", start, track_y(net), net)
-    for net, x, y, flipped in risers:
-        start = channel - y if flipped else y
-        cell.box("met3", x - 0.17, min(start, track_y(net)) - 0.165, x + 0.17, max(start, track_y(net)) + 0.165)
-        cell.cut("via2", x, track_y(net), 0.2)
+    for net, x in trunk.items():
+        if len(track_ys[net]) > 1:
+            cell.box("met3", x - 0.17, min(track_ys[net]) - 0.165, x + 0.17, max(track_ys[net]) + 0.165)
+            for y in track_ys[net]:
+                cell.cut("via2", x, y, 0.2)
     return cell
+
+
+def extent(cell):
+    x0, y0 = min(box[1] for box in cell.boxes), min(box[2] for box in cell.boxes)
+    x1, y1 = max(box[3] for box in cell.boxes), max(box[4] for box in cell.boxes)
+    return x1 - x0, y1 - y0
+
+
+def floorplan(ports, labelled, devices):
+    """Tries row lengths over a range and keeps the cell of least area within ASPECT, or else the squarest."""
+    total = sum(length(item) for item in blocks_of(devices, math.inf))
+    shortest, best = max(total / 30, 40.0), None
+    for step in range(40):
+        span = shortest * (total / shortest) ** (step / 39)
+        cell = draw(ports, labelled, rows_of(blocks_of(devices, span), span))
+        width, height = extent(cell)
+        aspect = max(width / height, height / width)
+        score = (aspect > ASPECT, aspect if aspect > ASPECT else width * height)
+        if best is None or score < best[0]:
+            best = score, cell
+    return best[1]
 
 
 def write_gds(cell, path):
@@ -538,10 +630,10 @@ def write_gds(cell, path):
 
 
 def main():
-    ports, devices, dropped = read_core()
+    ports, devices, dropped, labelled = read_core()
     BUILD.mkdir(parents=True, exist_ok=True)
     write_schematic(ports, devices, BUILD / f"{TOP}.spice")
-    box = write_gds(draw(ports, devices), BUILD / f"{TOP}.gds")
+    box = write_gds(floorplan(ports, labelled, devices), BUILD / f"{TOP}.gds")
     (width, height) = box[1][0] - box[0][0], box[1][1] - box[0][1]
     print(f"{TOP}: {len(devices)} kit devices drawn, {len(dropped)} ideal elements left out "
           f"({' '.join(dropped)}); {width:.1f} x {height:.1f} um")
