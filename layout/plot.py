@@ -13,11 +13,14 @@ COLOURS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
 SHOWN = {(64, 20), (64, 18), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
 
 
-def main(width=1600, height=300):
+def main(size=900):
     if not GDS.exists():
         sys.exit(f"{GDS} is missing: run make layout first")
     view = lay.LayoutView()
     view.load_layout(str(GDS), True)
+    box = view.cellview(0).layout().top_cell().dbbox()
+    scale = size / max(box.width(), box.height())
+    width, height = round(box.width() * scale), round(box.height() * scale)
     if COLOURS.exists():
         view.load_layer_props(str(COLOURS))
     view.max_hier()
