@@ -25,6 +25,9 @@ xbias vdd 0 iref pd out vbi vbg vbb vref ready cenra_bias
 xota vdd 0 inp inm out pd ready vbi vbg vbb vref cenra_ota
 cload out 0 20p
 
+* the core's p-well junction stand-ins are left out, since in this loop they
+* moved the margin by a degree at most
+
 .control
 foreach level 0.1666667 0.5 0.8333333
   alterparam level=$level
