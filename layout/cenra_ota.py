@@ -427,23 +427,25 @@ def resistor_block(device):
 # floorplan
 
 def chunks(units, span):
-    """Units cut into runs that fit one well of at most span; a unit too long is split by fingers."""
+    """Units in runs that fit one well of at most span. A unit is kept whole unless it alone is too long,
+    and then cut by fingers into equal parts."""
     isolated = MOS[units[0].model][0] == "n" and units[0].body != GROUND
     room = span - 2 * (2 * SLOT if isolated else SLOT)
     runs, run, left = [], [], room
     for unit in units:
-        while unit.width > left:
-            fit = max((count for count in range(1, unit.fingers) if replace(unit, fingers=count).width <= left), default=0)
-            if fit:
-                run.append(replace(unit, fingers=fit))
-                unit = replace(unit, fingers=unit.fingers - fit)
-            elif not run:
+        parts = 1
+        while replace(unit, fingers=math.ceil(unit.fingers / parts)).width > room:
+            parts += 1
+            if parts > unit.fingers:
                 sys.exit(f"{unit.name}: one finger does not fit in a row of {span:.0f} um")
-            runs.append(run)
-            run, left = [], room
-        run.append(unit)
-        left -= unit.width
-    return runs + [run] if run else runs
+        for n in range(parts):
+            part = replace(unit, fingers=unit.fingers * (n + 1) // parts - unit.fingers * n // parts)
+            if part.width > left:
+                runs.append(run)
+                run, left = [], room
+            run.append(part)
+            left -= part.width
+    return [run for run in runs + [run] if run]
 
 
 def blocks_of(devices, span):
