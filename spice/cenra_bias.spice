@@ -1,71 +1,137 @@
 * cenra bias generator
 
+* first stage: body-driven pmos pair, no tail, out rises with plus
+* the pair gates sit on vbg, so each side follows the unit density at every corner
+.subckt cenra_bias_amp vdd vss plus minus out vbg
+* a quarter of an l=4 unit a side stays in weak inversion with vbg at vss, where a wider
+* pair loses its gain and vbg latches low
+xpair_plus diode vbg vdd plus sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpair_minus out vbg vdd minus sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirror_in diode diode vss diode sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirror_out out diode vss diode sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror wells on the diode node; their p-well to deep n-well junction as its zero-bias capacitance
+cdw diode vdd 5e-15
+cwdiode diode vss 2f
+.ends cenra_bias_amp
+
 .subckt cenra_bias vdd vss iref pd vcm vbi vbg vbb vref ready
 
 * power-down inverter
-* long pull-up: with pd high it leaks 45 pA at ff_hot, and ready takes 35 us to rise at tt
-xinv_p ready pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* minimum device, holds ready low against that leak
-xinv_n ready pd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv_n pdb pd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the pull-up takes milliseconds to charge the footer gates at ss_cold; this capacitor lifts
+* pdb with the supply when vdd ramps with pd low
+xinv_boost vdd pdb sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* footers
+* a unit still carries 2 nA at ff_hot with its gate on vdd; a pmos cut would leak as much
+* at ff_hot as it conducts at ss_cold, so the copies are cut on the nmos side
+xfoot_rep rep_foot pdb vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
+* carries the second-stage sinks, about a millivolt at ss_cold
+xfoot_sink sink_foot pdb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * reference
-* 10 units at iref (0.25 nA/um)
-xref iref vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
-* metal-1 strap, the iref pin is the gate line
-rstrap iref vbg sky130_fd_pr__res_generic_m1 w=0.5 l=10
-* park switch, off leakage 0.03 % of iref at tt and 1.5 % at ff_hot
-xpark_vbg vbg ready vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 4.25 units at 10 nA, 2.35 nA a unit, mid-window at every corner
+xref iref vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=17 l=1 nf=4 ad=4.93 as=4.93 pd=36.32 ps=36.32
 
-* nmos mirror for the input-stage reference
-* two units in one w=8 device, 1.8 nA at tt: a single w=4 finger falls into another model bin and carries 1.5 times more
-xfeed nbias vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-* diode, five units w=4 l=2 at 0.37 nA (0.09 nA/um) to hold nbias at 0.2 V and leave the feeder 0.1 V
-xdiode1 nbias nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiode2 nbias nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiode3 nbias nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiode4 nbias nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiode5 nbias nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* sink, seven units for 2.5 nA: the feeder sees 0.1 V against the core's 0.15 V and the sink
-* less than the diode, which costs about 10 % of current, so the ratio is 7:5 rather than 5:4
-xsink1 vbi nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink2 vbi nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink3 vbi nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink4 vbi nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink5 vbi nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink6 vbi nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink7 vbi nbias foot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* quarter-reference copy, the bias of the replica sink
+xrep_copy rep_bias vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=4.25 l=1 ad=1.23 as=1.23 pd=9.08 ps=9.08
+* wide and well-biased on the gate, so the diode stays under 0.2 V at ss_cold
+xrep_diode rep_bias rep_bias rep_foot rep_bias sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
+cdw_rep rep_bias vdd 1.2e-13
 
-* input-stage reference
-* half of one input device at 2.5 nA (0.1 nA/um), n-well on vcm
-xref_input vbi vbi vdd vcm sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-* park switch, off leakage 0.1 % of 2.5 nA at tt
-xpark_vbi vbi ready vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* regulation level
+* a pair like vref's, cut in power-down: vref carries the core's hold and well leakage
+* l=2, four times vref's current, against a fraction of a picoampere into the first-stage
+* wells at ss_cold
+xlevel_top level level vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlevel_bottom level_foot level_foot level level sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* split capacitor: the level follows a supply ramp, which the pair alone takes milliseconds
+* to do at ss_cold, and holds while vbg couples through the first-stage gates
+xlevel_up vdd level sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xlevel_down level vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xlevel_cut level_foot pdb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* second-stage sink bias
+xsink_copy sink_bias vbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_diode sink_bias sink_bias sink_foot sink_bias sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+cdw_sink sink_bias vdd 3e-14
+
+* reference loop
+xamp_ref vdd vss level iref ref_first vbg cenra_bias_amp
+* second stage
+* the sink copies a unit with its well on vdd, not vbb, so with vbg and vbb at vss the
+* pull-up, forward-biased by vbb, beats the sink and vbg cannot latch low
+xref_up vbg_drive ref_first vdd vbb sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref_down vbg_drive sink_bias sink_foot sink_bias sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* latch breaker: with vbg at vss and the pin at vdd this follower lifts vbg until the sink
+* collapses; in regulation its gate is at or below vbg
+xbreak vdd iref vbg_drive vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* trickle: without it vbg has a second operating point near vdd/2 at ss_cold, where the
+* sink and the pull-up carry picoamperes and the kick has already stopped
+xtrickle vbg_drive ref_first vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* metal strap, where the bench injects
+rstrap_vbg vbg_drive vbg sky130_fd_pr__res_generic_m1 w=0.5 l=10
+* miller capacitor across the reference: vbg is the dominant pole, not the pin with its 2 pF
+xcomp_ref vbg iref sky130_fd_pr__cap_mim_m3_1 w=75 l=75
 
 * well bias
-* 1.6 nA at tt (0.1 nA/um): 75 nS on vbb against 0.8 nA of source junction current at ff_hot,
-* and a 40 us time constant with the 3 pF of the core's wells
-xwell_top vbb vbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xwell_bottom foot foot vbb vbb sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-* park switch: the wells go to vdd in power-down, which stops the junction current
-xpark_vbb vbb ready vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the units need their well within a few mV of their gate at both extremes, so vbb is a
+* second strap from the same driver
+rstrap_vbb vbg vbb sky130_fd_pr__res_generic_m1 w=0.5 l=10
 
-* footer
-* carries the mirror and the well stack (6 nA at tt) with a 6 mV drop, and leaks 75 pA at ff_hot
-xfoot foot ready vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* input-pair replica
+* a quarter of the core pair and its current cap, sunk by a quarter of the reference
+xrep_cap rep_source vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xrep rep_drain vbi rep_source vcm sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
+xrep_sink rep_drain rep_bias rep_foot rep_bias sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
+
+* input-pair loop
+xamp_input vdd vss level rep_drain input_first vbg cenra_bias_amp
+xinput_up vbi_drive input_first vdd vbb sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* half the reference loop's sink, for the lower gain this loop needs; vbi cannot latch,
+* since its sink follows vbg
+xinput_down vbi_drive sink_bias sink_foot sink_bias sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+rstrap_vbi vbi_drive vbi sky130_fd_pr__res_generic_m1 w=0.5 l=10
+xcomp_input vbi rep_drain sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* ready
+* a small copy of the reference, held low in power-down; its off current there sets the size
+xready_copy ready vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xready_off ready pd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* start-up
+* kick = nor(pd, ready) pulls vbg down after release until ready rises
+* the pull-downs are the stronger side of the gate, since a pmos at vsg = 0 leaks about as
+* much at ff_hot as it conducts at ss_cold
+xkick_p1 kick_mid pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick_p2 kick ready kick_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick_n1 kick pd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick_n2 kick ready vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick vbg kick vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+
+* park switches
+xpark_vbg vbg pdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpark_vbi vbi pdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reference level
 * a symmetric pair of diode-connected pmos, each in an n-well on its own source, so
-* vref = vdd/2 for any current; 2 nA at tt gives about 12 Mohm, stiff against the
-* error amplifier's well junctions and the hold switches that hang on it
-xvref_top vref vref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xvref_bottom vss vss vref vref sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* vref = vdd/2 for any current; long and narrow to cut the ff_hot current
+xvref_top vref vref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xvref_bottom vss vss vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * these caps set vdd/2 while vdd ramps, ahead of the pair
 xcap_up vdd vref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcap_down vref vss vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wire loads
-cpdb ready vss 5f
-cnbias nbias vss 5f
-cfoot foot vss 5f
+cwfirst ref_first vss 2f
+cwinput input_first vss 2f
+cwpdb pdb vss 5f
+cwkick kick vss 2f
+cwready ready vss 5f
+cwrepfoot rep_foot vss 5f
+cwsinkfoot sink_foot vss 5f
+cwrep rep_drain vss 5f
+cwlevel level vss 5f
 
 .ends cenra_bias
