@@ -101,24 +101,33 @@ xready_copy ready vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=
 xready_off ready pd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * start-up
-* kick = nor(pd, ready) pulls vbg down after release until ready rises
+* kick goes high when pd falls and pulls vbg down; ready ends the pull-up, but kick keeps
+* its charge until the iref pin rises too, since vbg has a second operating point near
+* 50 mV at ss_cold, where the sink and the forward well current of the core balance
 * the pull-downs are the stronger side of the gate, since a pmos at vsg = 0 leaks about as
 * much at ff_hot as it conducts at ss_cold
 xkick_p1 kick_mid pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkick_p2 kick ready kick_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkick_n1 kick pd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkick_n2 kick ready vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick_n2 kick ready kick_low vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick_n3 kick_low iref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkick vbg kick vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * park switches
-xpark_vbg vbg pdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpark_vbi vbi pdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpark_vbg vbg pdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpark_vbi vbi pdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reference level
 * a symmetric pair of diode-connected pmos, each in an n-well on its own source, so
 * vref = vdd/2 for any current; long and narrow to cut the ff_hot current
 xvref_top vref vref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvref_bottom vss vss vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* running booster, cut in power-down: the old core's hold switches leak tens of picoamperes
+* into vref at tt, which would drag the long pair 100 mV off vdd/2
+xvref_boost_head vref_head pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvref_boost_top vref vref vref_head vref_head sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvref_boost_bottom vref_foot vref_foot vref vref sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvref_boost_cut vref_foot pdb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * these caps set vdd/2 while vdd ramps, ahead of the pair
 xcap_up vdd vref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcap_down vref vss vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -128,10 +137,13 @@ cwfirst ref_first vss 2f
 cwinput input_first vss 2f
 cwpdb pdb vss 5f
 cwkick kick vss 2f
+cwkicklow kick_low vss 1f
 cwready ready vss 5f
 cwrepfoot rep_foot vss 5f
 cwsinkfoot sink_foot vss 5f
 cwrep rep_drain vss 5f
 cwlevel level vss 5f
+cwvrefhead vref_head vss 1f
+cwvreffoot vref_foot vss 1f
 
 .ends cenra_bias
