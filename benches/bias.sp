@@ -23,6 +23,10 @@ xbias vdd_bias 0 iref pd out vbi vbg vbb vref ready cenra_bias
 xota vdd 0 in out out pd ready vbi vbg vbb vref cenra_ota
 cload out 0 20p
 
+* one unit at mid-supply drain, the figure the bias window is stated for
+vprobe probe 0 {vdd/2}
+xprobe probe vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * loop injection at the metal strap between each second stage and its output net: a
 * current across the strap is a voltage in series with it, a current into the stage side
 * is the shunt injection, and the two runs give the loop gain exactly (double injection)
@@ -47,12 +51,13 @@ let input_first_mv = 1e3*v(xbias.input_first)
 print iref_pin_mv vbg_mv vbb_mv vbi_mv vref_mv level_mv vcm_mv ready_mv replica_drain_mv
 print ref_first_mv input_first_mv
 
-* the replica copy is 4.25 um wide, so a 4 um unit on vbg and vbb carries 4/4.25 of it
-let unit_na = 1e9*abs(@m.xbias.xrep_copy.msky130_fd_pr__pfet_01v8_lvt[id])*4/4.25
+let unit_na = 1e9*i(vprobe)
+* the replica copy is 4.25 um wide and its drain sits on the replica diode
+let copy_na = 1e9*abs(@m.xbias.xrep_copy.msky130_fd_pr__pfet_01v8_lvt[id])*4/4.25
 let reference_na = 1e9*abs(@m.xbias.xref.msky130_fd_pr__pfet_01v8_lvt[id])
 let replica_na = 1e9*abs(@m.xbias.xrep.msky130_fd_pr__pfet_01v8_lvt[id])
 let bias_na = 1e9*i(vbias)
-print unit_na reference_na replica_na bias_na
+print unit_na copy_na reference_na replica_na bias_na
 
 set wr_singlescale
 set wr_vecnames
