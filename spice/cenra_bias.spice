@@ -90,8 +90,8 @@ rstrap_vbb vbg vbb sky130_fd_pr__res_generic_m1 w=0.5 l=10
 
 * input-pair replica
 * a quarter of the core pair and its current cap, sunk by a quarter of the reference
-xrep_cap rep_source vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xrep rep_drain vbi rep_source vcm sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
+xrep_cap rep_source vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xrep rep_drain vbi rep_source vcm sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=32 ad=37.12 as=37.12 pd=274.56 ps=274.56
 xrep_sink rep_drain rep_bias rep_foot rep_bias sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
 
 * input-pair loop
