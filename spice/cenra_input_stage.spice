@@ -14,11 +14,12 @@ xmp1p o1p vbi tail inp sky130_fd_pr__pfet_01v8_lvt w=256 l=2 nf=64 ad=74.24 as=7
 xmp1m o1m vbi tail inm sky130_fd_pr__pfet_01v8_lvt w=256 l=2 nf=64 ad=74.24 as=74.24 pd=549.12 ps=549.12
 
 * body-driven nmos
-* w/l = 64 keeps cmfb below 0.24 V at ss_cold with in at vdd/6. A larger source area
-* would raise the forward well current, which flows through the electrode, at ff_hot
-* with in at 5vdd/6
-xmn1p o1p cmfb vss inp sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
-xmn1m o1m cmfb vss inm sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+* w/l = 64 keeps cmfb below 0.24 V at ss_cold with in at vdd/6, and a smaller device
+* loses the cmfb range there. The junction areas are the shared diffusions as drawn
+* (five source and four drain strips), because at ff_hot with in at 5vdd/6 the
+* forward well current flows through the electrode and sets the tracking error
+xmn1p o1p cmfb vss inp sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xmn1m o1m cmfb vss inm sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * error amplifier
 * body-driven pmos on vref and cm2, one unit each; with their wells at mid-rail these
@@ -39,6 +40,6 @@ xmneb cmfb ea vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 p
 * back around the miller capacitor
 xmfc fcap vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfp cmfb vbi fcap inp sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
-xmned cmfb cmfb vss inp sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xmned cmfb cmfb vss inp sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 .ends cenra_input_stage
