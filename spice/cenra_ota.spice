@@ -20,6 +20,12 @@ xmfoot vssc pdb vss fb sky130_fd_pr__nfet_01v8_lvt w=632 l=1 nf=158 ad=183.28 as
 xmfb fb vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfbn fb pd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* gain-stage well to vss in power-down
+* floating, it sat at 0.3 V at ff_hot and 76 mV at ss_cold, and the output mirror on
+* it pulled the parked output down. Its own feed is on vbg, so nothing else drives it
+* while pd is high
+xmcbd cmb pd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 xin vdd vssc inp inm o1p o1m cmfb cm2 vbi vbg vbb vref cenra_input_stage
 xgain vdd vssc o1p o1m o2p o2m cm2 vbg vbb vref cmb cenra_gain_stage
 xref vdd vssc dio cmb vbg vbb ready vbo cenra_output_reference
