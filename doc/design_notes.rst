@@ -96,11 +96,16 @@ voltages that weak-inversion saturation needs, and the third stage falls to 4.0 
      - tt
      - ss_cold
      - ff_hot
-   * - Present design: gain-stage loads of eight L = 1 um units, output pair at
+   * - First cut: gain-stage loads of eight L = 1 um units, output pair at
        L = 2 um, output NMOS mirror at L = 2 um
      - 46.1, 56.4, 36.0
      - 36.5, 51.0, 30.5
      - 34.0, 48.9, 20.2
+   * - Present design: the first cut with the input NMOS at its shared-diffusion
+       junction areas and the output stage on vss
+     - 46.5, 56.4, 36.0
+     - 49.6, 50.9, 30.8
+     - 34.2, 49.2, 24.1
    * - Try 1: gain-stage loads at L = 2 um and twice the width, the well-bias feed
        likewise
      - 49.2, 59.6, 39.0
@@ -115,12 +120,25 @@ voltages that weak-inversion saturation needs, and the third stage falls to 4.0 
      - 49.6, 62.4, 40.7
      - 38.7, 57.1, 35.3
      - 35.4, 51.6, 22.5
+   * - Try 4: present design, and the gain-stage NMOS at twice the width
+     - 47.9, 57.8, 37.4
+     - 37.0, 56.1, 35.2
+     - 34.6, 46.8, 20.1
+
+The present design gains 13 dB at ss_cold with ``in`` at vdd/6, where the output
+NMOS no longer stands on the supply cut-off, and 4 dB at ff_hot with ``in`` at 5vdd/6,
+where less well current leaves the input. Under the first cut of the regulated bias
+generator, in the same bench, it gives 46.2, 56.0 and 35.9 dB at tt and 38.4, 50.4
+and 25.0 dB at ff_hot. That generator does not start at ss_cold yet.
 
 None of the tries was taken. Try 1 took the ``cmfb`` phase margin at ff_hot to
 32.6 degrees (``cmfb`` bench), because the higher o2 resistance raises the
 common-mode loop gain as well. Try 2 took the main loop's phase margin at ff_hot to
 43 degrees, through the larger ``dio`` capacitance, and try 3 to 29 degrees at vdd/6
-with four times the o2 well capacitance (its vdd/2 margin gave no reading).
+with four times the o2 well capacitance (its vdd/2 margin gave no reading). Try 4
+lowers o1 by about 23 mV, which lifts the input pair's current at ss_cold, but it took
+the main loop's margin at ff_hot to 46 degrees at vdd/2 and cost 12.6 dB at ss_cold
+with ``in`` at vdd/6.
 
 Longer loads add 2 to 4 dB and leave the swing ends about 45 dB short. What limits
 the gain there is headroom, not output resistance. Within 55 mV of a rail the output
