@@ -42,8 +42,8 @@ At ss_cold every current in power-down is a few tens of picoamps. The mirror's d
 side settles near 20 mV, where it carries about 60 % of what the saturated output
 side sinks, and the park pair (about 14 pA) cannot make up the difference. The output
 still drifts at 12 ms, and an operating point in power-down puts it 38 mV below
-vdd/2. A park pair at four times the width gave -4.3, -37.7 and -1.2 mV and 481 nA,
-and was not kept.
+vdd/2. With the output stage on vss alone, a park pair at four times the width gave
+-4.3, -37.7 and -1.2 mV and 481 nA, and was not kept.
 
 Of the 380 nA at ff_hot, the output stage's shared cap (320 units at VSG = 0) leaks
 261 nA, the park pair carries 50 nA, the ``cmb`` pull-down 15 nA and the footer 5 nA.
