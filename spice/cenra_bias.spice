@@ -25,7 +25,8 @@ xinv_n pdb pd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=
 * footers
 * a unit still carries 2 nA at ff_hot with its gate on vdd; a pmos cut would leak as much
 * at ff_hot as it conducts at ss_cold, so the copies are cut on the nmos side
-xfoot_rep rep_foot pdb vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
+* wide, since its drop comes out of the copy's drain headroom at ss_cold
+xfoot_rep rep_foot pdb vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6
 * carries the vbi sink
 xfoot_sink sink_foot pdb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
@@ -35,15 +36,19 @@ xref iref vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=17 l=1 nf=4 ad=4.93 as=4.93 
 
 * quarter-reference copy, the bias of the replica sink
 xrep_copy rep_bias vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=4.25 l=1 ad=1.23 as=1.23 pd=9.08 ps=9.08
-* wide and well-biased on the gate, so the diode stays under 0.2 V at ss_cold
-xrep_diode rep_bias rep_bias rep_foot rep_bias sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
-cdw_rep rep_bias vdd 1.2e-13
+* wide and well-biased on the gate, so that at ss_cold the copy's drain sits near the iref
+* pin and the copy stays saturated
+xrep_diode rep_bias rep_bias rep_foot rep_bias sky130_fd_pr__nfet_01v8_lvt w=256 l=1 nf=64 ad=74.24 as=74.24 pd=549.12 ps=549.12
+cdw_rep rep_bias vdd 4.8e-13
 
 * regulation level
 * a pair like vref's, cut in power-down: vref carries the core's hold and well leakage
 * l=2, four times vref's current, against a fraction of a picoampere into the first-stage
 * wells at ss_cold
-xlevel_top level level vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the head leaves the level on its split capacitor through power-down; with the pair's top
+* on vdd the level drifted up and took milliseconds to come back after release
+xlevel_head level_head pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlevel_top level level level_head level_head sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlevel_bottom level_foot level_foot level level sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * split capacitor: the level follows a supply ramp, which the pair alone takes milliseconds
 * to do at ss_cold, and holds while vbg couples through the first-stage gates
@@ -92,7 +97,7 @@ rstrap_vbb vbg vbb sky130_fd_pr__res_generic_m1 w=0.5 l=10
 * a quarter of the core pair and its current cap, sunk by a quarter of the reference
 xrep_cap rep_source vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
 xrep rep_drain vbi rep_source vcm sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=32 ad=37.12 as=37.12 pd=274.56 ps=274.56
-xrep_sink rep_drain rep_bias rep_foot rep_bias sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
+xrep_sink rep_drain rep_bias rep_foot rep_bias sky130_fd_pr__nfet_01v8_lvt w=256 l=1 nf=64 ad=74.24 as=74.24 pd=549.12 ps=549.12
 
 * input-pair loop
 xamp_input vdd vss level rep_drain input_first vbg cenra_bias_amp
@@ -159,6 +164,7 @@ cwsinkfoot sink_foot vss 5f
 cwkicklow kick_low vss 1f
 cwrep rep_drain vss 5f
 cwlevel level vss 5f
+cwlevelhead level_head vss 1f
 cwvrefhead vref_head vss 1f
 cwvrefouter vref_outer vss 1f
 cwkicktop kick_top vss 1f
