@@ -12,9 +12,10 @@ device's well on the head. The level then floats on its split capacitor through
 power-down and stands at 152.8 mV at the end of it, and at 149.7 mV to 150.3 mV after
 release.
 
-The wake-up time at tt is unchanged by this (579 us, 555 us before), because there the
-iref pin is held high by the kick's overshoot on ``vbg`` rather than by the level.
+This does not shorten the wake-up time at tt (579 us with the wider replica mirror in
+place as well, 543 us before either change), because there the iref pin is held high by
+the kick's overshoot on ``vbg`` rather than by the level.
 
 The figures are from the schematic: the level from a copy of the ``function`` bench at tt
 that saves it (runs ``fn_tt0`` before, ``fn_tt1`` after), the wake-up time from the
-``wake`` bench at tt (runs ``base`` and ``final``).
+``wake`` bench at tt (runs ``orig`` and ``final``).

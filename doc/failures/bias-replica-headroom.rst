@@ -21,4 +21,4 @@ leaks more in power-down at ff_hot (3.82 nA for the whole bias, 3.46 nA before).
 The figures are from the schematic: the operating points from a copy of the ``bias``
 bench at each corner that prints the replica nodes (runs ``bop2`` before, ``fin_op``
 after), the unity-gain frequency, distortion and power-down current from the ``openloop``,
-``thd`` and ``bias`` benches (runs ``base`` and ``final``).
+``thd`` and ``bias`` benches (runs ``orig`` and ``final``).
