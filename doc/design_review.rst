@@ -3,8 +3,14 @@ Design review
 
 The plan was reviewed before design by reading and hand calculation, with no
 simulation. The findings below were fixed in the plan and are covered by the
-benches named beside them. The last row is a case from a second review of the plan,
-which the sampling bench confirmed on the schematic before it was fixed.
+benches named beside them. The row on the light load is a case from a second review
+of the plan, which the sampling bench confirmed on the schematic before it was fixed.
+
+The first circuit met its rows at tt only, because its bias reference failed at both
+ends of the corner range. The plan's bias window and power-down were rewritten from
+its figures and reviewed again by reading and hand calculation. Those findings follow
+the first table, each with the part of the design that answers it and the run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -64,3 +70,76 @@ which the sampling bench confirmed on the schematic before it was fixed.
        the phase margin taken at the worst unity crossing
      - ``sampling`` (20 pF behind a clocked kit switch, 0.5 pF of wiring) and its row
        sampling_ripple; ``pm_last`` printed by ``openloop`` and ``cmfb``
+
+Review of the bias change
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The window is closed at the proposed gate drive: with VSG reaching 0.25 V a
+       unit carries at most 1.6 nA at ss_cold and at least 2.0 nA at ff_hot
+     - serious
+     - a two-stage amplifier holds the ``iref`` pin and drives ``vbg`` to within a few
+       mV of vss at ss_cold and of vdd at ff_hot; ``vbb`` is strapped to ``vbg``; the
+       reference is 4.25 units, so a unit runs near 2.35 nA
+     - ``bias`` (pin, ``vbg``, ``vbb``, unit current, every corner; row bias_pm);
+       ``function`` prints the pin, ``vbg``, ``vbb`` and ``vbi``; the mismatch record
+       at ss_cold and ff_hot (``make mismatch``)
+   * - The input PMOS cannot carry the first-stage current at ss_cold with ``in`` at
+       5vdd/6
+     - serious
+     - the pair is sized for that case and sits behind a shared current cap on ``vbg``
+       that saturates only at ff_hot; ``vbi`` is regulated by a quarter-scale replica of
+       the pair and its cap, with its well on ``vcm``
+     - ``openloop`` prints the first-stage current at each level and corner; rows ugf
+       and thd
+   * - A mirrored current in the vdd/2 stack puts ``vref`` near a rail
+     - serious
+     - ``vref`` comes from a long, narrow pair across the supply that stays alive in
+       power-down, helped while running by a second pair that power-down cuts; the
+       loops regulate on a level of their own
+     - ``bias`` prints ``vref`` and the level at every corner; ``power`` prints the park
+       error
+   * - A ``cmfb`` hold replica has no current to set it in power-down
+     - serious
+     - ``cmfb`` is left free, so its own capacitance keeps the running level; the o1
+       clamps and the o2 and ``cm2`` holds are released by ``ready``
+     - ``wake`` prints ``cmfb`` at release against its settled level and the largest
+       output excursion after each release; row wake
+   * - ``vbb`` restarts from vdd on currents that its own level starves
+     - serious
+     - ``vbb`` is driven by the reference amplifier's second stage, whose pull-down is an
+       NMOS driven from the first stage, with a start-up kick at release
+     - ``wake`` prints the ``vbg`` and ``vbb`` travel after each release; row wake
+   * - The 1 nA power-down current and ss_cold operation exclude each other
+     - minor (stretch)
+     - the core's stages share one NMOS footer sized for a few mV of drop at ss_cold;
+       the stretch row stays printed, unmet, with its analysis
+     - ``power`` at ff_hot (``pd_na``); stretch row pd_current
+   * - The ``cmfb`` bench rebuilt the core from its stage blocks
+     - serious
+     - the bench drives ``cenra_ota`` and measures the loop from two closed-loop AC
+       runs, so it follows the drawn core
+     - ``cmfb`` on the extracted core; row cmfb_pm
+   * - The output park is weak
+     - minor
+     - see the pending list for the park error at each corner
+     - ``power`` prints ``park_error_mv`` at every corner
+   * - Ideal capacitors sat inside the cell that is drawn
+     - serious
+     - wire-load estimates left the core with the drawing, and the p-well junction
+       stand-ins moved to ``cenra_buffer`` and to the benches that hold the core
+     - the layout script reports the ideal elements that it leaves out (none);
+       ``signoff run signoff/cenra_ota.toml`` (LVS)
+   * - The pseudoresistors follow ``vbg`` across the whole supply
+     - serious
+     - each pseudoresistor is an NMOS with its gate on vdd beside a PMOS on ``vbg``, and
+       the gain-stage NMOS bodies moved from ``cm2`` to a regulated well, so ``cm2``
+       carries no junction current
+     - ``openloop`` prints ``cm2`` against the o2 common mode at every corner; row gain
