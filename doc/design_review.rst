@@ -143,3 +143,73 @@ Review of the bias change
        the gain-stage NMOS bodies moved from ``cm2`` to a regulated well, so ``cm2``
        carries no junction current
      - ``openloop`` prints ``cm2`` against the o2 common mode at every corner; row gain
+
+Review of the regulated bias and the re-sized core
+--------------------------------------------------
+
+The regulated bias generator and the core re-sized for it were reviewed at commit
+f886bcc by reading the specification, the plan and the changed netlists, and by
+running the project's benches and scratch decks at ss_cold, tt and ff_hot, with
+thirty fixed mismatch seeds on the bias loops. The scratch decks are not part of the
+project. Rows without a fix stay open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The ``vbi`` loop's phase margin falls below 45 degrees under mismatch at tt: 3
+       of 30 seeds with ``in`` at vdd/2 (worst 38.3 degrees) and 10 of 30 with ``in``
+       at vdd/6 (worst 26.7 degrees), while the ``bias`` bench reads one draw at vdd/2
+     - serious
+     - none yet; open
+     - the reviewer's scratch loop deck at f886bcc; ``make mismatch`` runs the
+       ``bias`` bench at ss_cold and ff_hot only, at vdd/2
+   * - In power-down at ff_hot the output stage's current caps leak about 94 nA into
+       ``out`` past the footer, the park driver carries it, and the clamps and holds
+       pull ``vref`` to 300 mV, so the held nodes sit far from their running levels
+     - serious
+     - the output stage moved from the footer to vss, so its own mirror sinks what its
+       PMOS leak and the park driver only corrects the difference (park error
+       -6.4 mV at tt, -3.4 mV at ff_hot, -38.5 mV at ss_cold); the current caps
+       still leak at VSG = 0, and pd_current stays far above its stretch limit
+     - ``power`` (``park_error_mv``, ``pd_na``); ``wake`` (``held_step_mv``)
+   * - At ss_cold the kick drags the ``iref`` pin through the reference's Miller
+       capacitor to a few mV after release and after a supply ramp, and it recovers
+       only on the reference's small surplus over the 10 nA sink: this is the wake
+       miss at ss_cold
+     - serious
+     - none found in three passes on the bias; open, with the attempts in the design
+       failure note on the slow wake at ss_cold
+     - ``wake`` at ss_cold (row wake); ``function`` prints the pin
+   * - At ss_cold the reference loop has about 9 dB of gain and under mismatch ``vbg``
+       spreads from 0.3 to 7.4 mV; one seed in 30 leaves the loop railed
+     - minor
+     - none yet; open
+     - the reviewer's scratch operating-point runs; ``bias`` prints the loop gain
+   * - At ff_hot ``vbi`` sits at the rail, the ``vbi`` loop has no gain and the input
+       pair runs on its current cap at 2.75 times its tt current
+     - minor
+     - accepted: the current cap is what holds the pair at ff_hot; the ``bias`` bench
+       prints the ``vbi`` loop's gain beside its margin
+     - ``bias`` at ff_hot; ``openloop`` stage currents
+   * - The ``vbo`` loop of the output stage regulates only at tt; at ss_cold ``vbo``
+       rails and the output stage runs at 41 to 73 nA
+     - minor
+     - none yet; open
+     - ``openloop`` and ``function`` print the output-stage current at every corner
+   * - The reference amplifier's offset lifts the ``iref`` pin 23 to 75 mV above its
+       level at ff_hot, where the reference has less VSD than its copies and a unit
+       reaches 3.5 nA in one seed
+     - minor
+     - none yet; open
+     - ``bias`` prints the pin and the level; ``make mismatch``
+   * - The bias re-settles slowly after release at tt and ff_hot (``vbg`` settles in
+       2.4 and 1.5 ms), and the kick overshoots at ff_hot
+     - minor
+     - the regulation level is now held in power-down; the ``vbg`` recovery is still
+       slow
+     - ``wake`` prints ``vbg_settle_us`` at every corner

@@ -86,7 +86,8 @@ xbreak vdd iref vbg_drive iref sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=
 * metal strap, where the bench injects
 rstrap_vbg vbg_drive vbg sky130_fd_pr__res_generic_m1 w=0.5 l=10
 * miller capacitor across the reference: vbg is the dominant pole, not the pin with its 2 pF
-xcomp_ref vbg iref sky130_fd_pr__cap_mim_m3_1 w=75 l=75
+* 22 pF rather than 11: the drawn core's wiring on vbg and vbb took the tt margin to 38 degrees
+xcomp_ref vbg iref sky130_fd_pr__cap_mim_m3_1 w=105 l=105
 
 * well bias
 * the units need their well within a few mV of their gate at both extremes, so vbb is a
