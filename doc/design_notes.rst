@@ -2,46 +2,99 @@ Design notes
 ============
 
 Cenra is a body-driven three-stage OTA closed at unity gain, biased in weak inversion
-from the 10 nA reference. Every figure here is from the schematic at tt (process tt,
-0.30 V, 27 C) with ``in`` at vdd/2, from the ``openloop`` deck of
-``signoff run signoff/cenra.toml`` on 2026-12-24, unless another run is named.
+from the 10 nA reference. The core is drawn, and its capacitance-only extraction stands
+in every bench. Figures marked extracted come from ``signoff run signoff/cenra.toml`` on
+2026-12-24 unless another run is named; figures marked schematic name their run.
 
 Operating point
 ---------------
 
-Sizes follow the gm/ID and gmb/ID tables of ``make tables``; the points that the
-blocks use are in the generated table of operating points. Every PMOS current source is a copy
-of one unit, ``pfet_01v8_lvt`` W = 4 um, L = 1 um, at 0.25 nA/um with its well on
-``vbb``. That density puts ``vbg`` and the ``iref`` pin at 181 mV at tt.
+Every PMOS current source is a number of units, ``pfet_01v8_lvt`` W = 4 um,
+L = 1 um, with its gate on ``vbg`` and its well on ``vbb``. A unit holds one current
+over the corners only between 2.0 and 2.8 nA, and only if its gate and well travel
+from near vss at ss_cold to near vdd at ff_hot, so the bias generator regulates them
+to about 2.35 nA a unit. Stage currents are printed by every bench, summed over the
+devices that meet each stage's nets, so that they can be read on the extraction.
 
-.. list-table::
+.. list-table:: Stage currents, extracted, ``function`` bench at the end of its run (in at vdd/6)
    :header-rows: 1
 
    * - Branch
      - Plan
-     - Schematic
-   * - Input stage, a side
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Input pair, a side
      - 5 nA
-     - 4.4 nA
-   * - Error amplifier, a branch, and the ``cmfb`` diode
-     - 5 nA
-     - 8.2 nA and 3.9 nA
-   * - Gain stage, a side
-     - 10 nA
-     - 27.8 nA
-   * - Output stage, diode and output side
-     - 100 nA
-     - 86.9 and 91.6 nA
-   * - Macro from vdd, ``iref`` included
-     - 265 nA
-     - 283 nA (84.9 nW)
+     - 5.45 nA
+     - 4.1 nA
+     - 14.1 nA
+   * - Gain stage, both sides
+     - 20 nA
+     - 38.9 nA
+     - 41 nA
+     - 42.0 nA
+   * - Output stage, both branches
+     - 200 nA
+     - 160 nA
+     - 61 to 83 nA
+     - 359 nA
+   * - Bias generator from vdd, ``iref`` included
+     - 25 nA
+     - 17.5 nA
+     - 14.6 nA
+     - 50.6 nA
 
-The error amplifier and the gain stage run above the plan's currents for loop
-stability (see the design failure notes). The macro stays within the plan's 100 nW cap.
+Power at tt is 77.3 nW (extracted). At ff_hot it is 171.8 nW, above twice tt,
+because the input pair runs on its current cap and the bias generator draws three
+times its tt current; that case is in ``signoff/pending``.
 
-Nodes: o1 at 159 mV, o2p and o2m at 143 and 154 mV, ``cm2`` at 145 mV, ``cmfb`` at
-212 mV, ``vbi`` at 142 mV, ``vbb`` at 154 mV and ``vref`` at 150.1 mV. The supply
-cut-off drops 3.7 mV.
+Bias generator
+--------------
+
+The reference is 4.25 units (W = 17 um) carrying the 10 nA of the ``iref`` pin, so a
+unit runs near 2.35 nA. A two-stage amplifier holds the pin on a level of its own
+(a symmetric pair across the supply, cut in power-down) and drives ``vbg``. Its first
+stage is a body-driven PMOS pair without a tail into an NMOS mirror; its second stage
+is an inverter whose NMOS is driven from the first stage and whose p-well is tied to
+its gate, so that ``vbg`` can be pulled to within 3 mV of vss at ss_cold with gain left.
+``vbb`` is strapped to ``vbg`` by a metal strap, so the same driver and its NMOS
+pull-down move the wells. A 22 pF Miller capacitor from ``vbg`` to the pin makes
+``vbg`` the dominant pole with 2 pF on the pin.
+
+``vbi`` comes from a replica that is a quarter of the input pair and its current cap
+(three cap units on ``vbg`` in series with W = 128 um, L = 2 um on ``vbi`` with its well
+on ``vcm``), sunk by a quarter of the reference and held at the level by a second
+amplifier of the same kind with a class-A output. ``vref`` is a long, narrow pair
+across the supply that stays alive in power-down, helped while running by a second
+pair that power-down cuts. ``ready`` is a small copy of the reference into an NMOS held
+low by ``pd``. A kick pulls ``vbg`` and ``vbi`` down at release until ``ready`` and the
+pin are both up.
+
+.. list-table:: Bias levels, ``bias`` bench (``signoff sim``), extracted core as load
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``vbg`` and ``vbb``
+     - 146 mV
+     - 2.8 mV
+     - 318 mV
+   * - Reference loop margin, unity-gain frequency
+     - 51.7 deg
+     - 114.7 deg
+     - 82.2 deg
+   * - ``vbi`` loop margin
+     - 60.1 deg
+     - 77.4 deg
+     - no crossing: ``vbi`` at vdd, the pair held by its cap
+
+At ss_cold the reference loop has about 9 dB of gain, and after release the pin is
+dragged down through the Miller capacitor and recharged on about 1 nA, which sets the
+wake-up at ss_cold (three passes are in the design failure note on the slow wake at
+ss_cold).
 
 Signs
 -----
@@ -67,10 +120,8 @@ Signs
      - read from the netlist: the gain-stage NMOS gates are on o1, drains on o2
    * - cmfb to o1 to o2 to cm2
      - non-inverting, so ``cm2`` drives the error amplifier's inverting side
-     - ``cmfb``: the loop broken at ``cm2`` starts at 0 degrees with 35 to 41 dB
-   * - cm2 to the gain-stage NMOS bodies to o2
-     - inverting
-     - read from the netlist, and ``cm2_offset_mv`` stays within 4 mV at tt
+     - ``cmfb``: the loop measured from two closed-loop runs is met at every corner
+       (row cmfb_pm)
 
 Gain
 ----
@@ -150,34 +201,56 @@ the gain-stage well regulated.
 Common-mode loops
 -----------------
 
-The error amplifier is body-driven: ``vref`` on the bodies of its reference branch and
-``cm2`` on those of its output branch, each branch a unit copy from ``vbg``. Its output
-current lands on a diode-connected NMOS at the input NMOS density, fed with 5 nA, so
-``cmfb`` is a mirror gate rather than a high-impedance node. The diode sits in the
-``inp`` p-well so that the mirror follows the input level. Capacitors of 0.5 pF beside
-the pseudoresistors carry the o2 common mode to ``cm2`` above the pseudoresistor
-corner.
+The error amplifier compares ``cm2`` with ``vref`` on the bodies of two single-unit
+PMOS branches into an NMOS mirror on the substrate. Its output current lands on the
+``cmfb`` diode, an NMOS in the ``inp`` p-well fed by a quarter-side copy of the pair
+(one cap unit in series with 16 pair units on ``vbi``), so that the diode follows the
+pair over the corners. ``cm2`` is the midpoint of two pseudoresistors, each an NMOS
+with its gate on vdd beside a PMOS on ``vbg``: 3.3 Gohm at tt, 19.8 Gohm at ss_cold
+and 0.22 Gohm at ff_hot (schematic, core designer's runs), with 0.5 pF beside each.
+The gain-stage NMOS sit in a p-well ``cmb`` of their own, set by a quarter-scale
+replica with its gate on ``vref``, so ``cm2`` carries no junction current and stays
+within 6.3 mV of the o2 common mode at every corner (``openloop``). The output NMOS
+mirror shares that well.
+
+Output stage
+------------
+
+A shared current cap of 320 units on ``vbg`` feeds two body-driven PMOS of 96 units
+at L = 2 um with their wells on o2p and o2m. Their gate ``vbo`` is set by sensing the
+stage current: a fortieth of the diode side is mirrored onto ``vbo`` against a pull-down
+of four units, so the diode side settles at 40 units. A diode-connected replica cannot
+do this, because at ff_hot the stage runs with its gate above its source.
 
 Compensation
 ------------
 
-C3 is 3.6 pF from out to o1p, C1 and C2 are 1.3 pF from o1 to o2, each in series with
-a 1.4 Mohm ``res_xhigh_po`` resistor. ngspice gives that resistor's body no noise, so
-the ``noise`` bench leaves it out. Its 150 nV/rtHz reaches o1 through C1 as about
-1.2e-16 A/rtHz at 100 Hz, about 1.7 nV/rtHz at the input, far below the 39 uVrms that
-the bench integrates.
+C3 is 3.0 pF from out to o1p. C1 and C2 are 1.3 pF from o1 to o2, each in series with
+5.5 Mohm of ``res_xhigh_po``, whose zero holds the margin at ff_hot and keeps the
+output pole pair in the left half-plane with the converter's switch open. ngspice
+gives that resistor no noise, so the ``noise`` bench leaves it out; its noise reaches
+the input well below the integrated figure.
 
 Power-down
 ----------
 
 ``pd`` high pulls ``vbi`` and ``vbg`` to vdd in the bias generator and cuts its
-branches with NMOS footers. The three stages of the core share one supply cut-off, a
-``pfet_01v8_lvt`` header gated by ``pd`` inside ``cenra_ota``, because the stages'
-ports carry no switched rail. o1 is clamped to ``vref``, o2p, o2m, ``cm2`` and
-``cmfb`` are held at ``vref`` through transmission gates, and the output is parked
-by a separate symmetric pair of diode-connected PMOS. At ff_hot the macro draws
-760 nA in power-down (``power`` deck at ff_hot), 406 nA of it through the lvt header,
-so the stretch limit of 1 nA is far away; an NMOS footer for the core is the next step.
+branches. The input and gain stages sit on one NMOS footer of 158 units (``vssc``),
+sized for a few mV of drop at ss_cold, with its p-well lifted by one unit. The output
+stage returns to vss, so that in power-down its own mirror sinks what its PMOS leak
+and the park driver corrects only the difference. o1 is clamped and o2p, o2m and
+``cm2`` are held at ``vref`` through transmission gates released by ``ready``.
+``cmfb`` is left free, so its capacitance keeps its running level: at release it sits
+18 mV from its settled level at tt, -44 mV at ss_cold and 236 mV at ff_hot
+(``wake``, extracted), and the wake-up is met at tt and ff_hot with it. Isolating
+``cmfb`` was not built. The output is parked by a symmetric pair of diode-connected
+PMOS switched in by ``pd``: the park error is -7.8 mV at tt and -4.6 mV at ff_hot
+(extracted) and -32.4 mV at ss_cold (``signoff sim signoff/cenra.toml power --corner
+ss_cold``, extracted), where it is still drifting after 10 ms.
+
+The power-down current at ff_hot is 275 nA (extracted), almost all of it the output
+stage's current cap at VSG = 0. An lvt PMOS cannot be turned off at ff_hot (2.0 nA a
+unit at VSG = 0 with no body bias), and the output stage is not behind the footer.
 
 Driven p-wells
 --------------
@@ -185,4 +258,14 @@ Driven p-wells
 Every driven NMOS body is an isolated p-well over deep n-well at vdd. Its junction is
 carried as the zero-bias capacitance of the kit's ``pw2dn`` model, because the model
 itself stops the transients in ngspice 45 (design failure note "Kit well diode stops
-the transients").
+the transients"). The drawn core holds kit devices only, so these capacitors sit in
+``cenra_buffer`` on the core's inner nets by hierarchical name (``xota.cmb``,
+``xota.fb``) and in the benches that hold the core directly.
+
+Drawn core
+----------
+
+``layout/cenra_ota.py`` draws the core from its netlist: devices of one kind and body
+in a row inside their own well, rows facing shared routing channels, the input pairs
+as ABBA rows with a dummy at each end, MIM capacitors, tap rings, and labels on every
+port, every driven well and every net that a bench probes. The cell is 358 um by 216 um.
