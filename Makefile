@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: function
 
 # main job: the closed buffer at the typical corner
-function:
+function: layout
 	signoff sim signoff/cenra.toml function --corner tt
 
 tables:

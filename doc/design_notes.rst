@@ -26,22 +26,22 @@ devices that meet each stage's nets, so that they can be read on the extraction.
      - ff_hot
    * - Input pair, a side
      - 5 nA
-     - 5.45 nA
-     - 4.1 nA
+     - 5.42 nA
+     - 4.23 nA
      - 14.1 nA
    * - Gain stage, both sides
      - 20 nA
-     - 38.9 nA
-     - 41 nA
-     - 42.0 nA
+     - 38.7 nA
+     - 38.3 nA
+     - 41.9 nA
    * - Output stage, both branches
      - 200 nA
-     - 160 nA
-     - 61 to 83 nA
-     - 359 nA
+     - 159 nA
+     - 83.2 nA
+     - 358 nA
    * - Bias generator from vdd, ``iref`` included
      - 25 nA
-     - 17.5 nA
+     - 17.4 nA
      - 14.6 nA
      - 50.6 nA
 
@@ -71,27 +71,45 @@ pair that power-down cuts. ``ready`` is a small copy of the reference into an NM
 low by ``pd``. A kick pulls ``vbg`` and ``vbi`` down at release until ``ready`` and the
 pin are both up.
 
-.. list-table:: Bias levels, ``bias`` bench (``signoff sim``), extracted core as load
+.. list-table:: Bias generator, extracted core as its load, ``bias`` bench of the whole run
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+   * - ``iref`` pin and its level
+     - 157.6 and 149.3 mV
+     - 135.5 and 154.7 mV
+     - 186.9 and 162.3 mV
    * - ``vbg`` and ``vbb``
-     - 146 mV
-     - 2.8 mV
-     - 318 mV
-   * - Reference loop margin, unity-gain frequency
-     - 51.7 deg
-     - 114.7 deg
-     - 82.2 deg
-   * - ``vbi`` loop margin
-     - 60.1 deg
-     - 77.4 deg
-     - no crossing: ``vbi`` at vdd, the pair held by its cap
+     - 146.2 mV
+     - 3.8 mV
+     - 318.6 mV
+   * - ``vbi``
+     - 222.6 mV
+     - 42.7 mV
+     - 329.6 mV (vdd)
+   * - Unit current, W = 4 um on ``vbg`` at mid-supply drain
+     - 2.46 nA
+     - 2.30 nA
+     - 2.64 nA
+   * - Reference loop: DC gain, unity-gain frequency, margin
+     - 57.4 dB, 323 Hz, 51.7 deg
+     - 6.5 dB, 42 Hz, 114.7 deg
+     - 55.4 dB, 188 Hz, 82.2 deg
+   * - ``vbi`` loop: DC gain, unity-gain frequency, margin
+     - 50.8 dB, 357 Hz, 60.1 deg
+     - 20.1 dB, 120 Hz, 77.4 deg
+     - -78.5 dB: ``vbi`` at vdd, the pair held by its cap
+   * - Bias current from vdd, running and in power-down
+     - 17.5 nA, 0.13 nA
+     - 14.6 nA, 0.09 nA
+     - 50.1 nA, 4.05 nA
 
-At ss_cold the reference loop has about 9 dB of gain, and after release the pin is
+At ss_cold the reference loop has 6.5 dB of gain, so the pin sits 19 mV below its
+level, and in the ``function`` bench, with the core's wells on ``vbb`` and the release
+sequence, it is still at 77 mV when the levels are measured. After release the pin is
 dragged down through the Miller capacitor and recharged on about 1 nA, which sets the
 wake-up at ss_cold (three passes are in the design failure note on the slow wake at
 ss_cold).

@@ -8,20 +8,22 @@ inversion from a 10 nA reference, with reverse nested Miller compensation and a
 power-down pin.
 
 ```
- iref ──► cenra_bias ──► vbi (input PMOS gates, reference well on out), vbg, vbb, vref
+ iref ──► cenra_bias ──► vbi (input PMOS gates, replica well on out), vbg = vbb, vref, ready
                             │
  in ──► inp ─► input stage ─o1p/o1m─► gain stage ─o2p/o2m─► output stage ─┬─► out ──┤├ 20 pF
    ┌──► inm ─►   ▲ cmfb                   │ cm2                           │
    │         error amplifier ◄────────────┘ against vref                  │
    └──────────────────────────────────────────────────────────────────────┘
-     C1 (o1p–o2p), C2 (o1m–o2m) each with 1.4 MΩ in series; C3 (out–o1p)
- pd ──► supply cut-off, o1 clamps, holds on o2p/o2m/cm2/cmfb, output park
+     C1 (o1p–o2p), C2 (o1m–o2m) each with 5.5 MΩ in series; C3 (out–o1p)
+ pd ──► NMOS footer, o1 clamps and o2p/o2m/cm2 holds released by ready, output park
 ```
 
 The first stage is a complementary pair whose NMOS and PMOS bodies both take the
 input, so their body transconductances add and the input range reaches both rails.
-The input PMOS take their gate bias from a reference PMOS whose well sits on the
-output, so the first-stage current holds at any input level. The gain stage is
+A regulated reference drives the gates and wells of every PMOS current source from
+near vss at ss_cold to near vdd at ff_hot, so that each unit carries about 2.35 nA at
+every corner. The input PMOS take their gate bias from a regulated replica whose well
+sits on the output, so the first-stage current holds at any input level. The gain stage is
 gate-driven with PMOS source loads and a pseudoresistor local common-mode loop; the
 output stage converts to single-ended through body-driven PMOS and an NMOS mirror.
 
@@ -33,43 +35,62 @@ output stage converts to single-ended through body-driven PMOS and an NMOS mirro
 | in | input | vss to vdd, through the electrode's 100 kΩ |
 | out | output | follows `in` into 20 pF, parked near vdd/2 in power-down |
 | pd | input | power-down when high, held high while vdd ramps |
-| iref | input | 10 nA sunk while `pd` is low, at 181 mV at tt |
+| iref | input | 10 nA sunk while `pd` is low, held near 150 mV at tt |
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the run of
-`make test` on 2026-12-24 on this commit's sources, at tt (process tt, 0.30 V, 27 C)
-unless a corner is named. ss_cold is process ss, 0.27 V, 0 C; ff_hot is process ff,
-0.33 V, 70 C. Where three values are given they are at `in` = vdd/6, vdd/2, 5vdd/6.
+The core (`cenra_ota`) is drawn by `layout/cenra_ota.py`, passes DRC and LVS, and its
+capacitance-only extraction stands in every bench; the bias generator is a schematic.
+Every figure below is from that extracted core, from `signoff run signoff/cenra.toml`
+on 2026-12-24 on this commit's sources, unless another run is named. tt is process tt,
+0.30 V, 27 C; ss_cold is process ss, 0.27 V, 0 C; ff_hot is process ff, 0.33 V, 70 C.
+Where three values are given they are at `in` = vdd/6, vdd/2, 5vdd/6.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Tracking error of the closed buffer | ≤ 2000 µV | 115 µV | 47500 µV | 619 µV | met at tt and ff_hot |
-| Open-loop DC gain | ≥ 66 dB | 58.4, 66.6, 50.1 dB | 46.1, 45.0, 25.5 dB | 53.6, 57.9, 44.9 dB | met only at vdd/2, tt |
-| Unity-gain frequency, 20 pF | ≥ 2 kHz | 4.3, 4.7, 2.4 kHz | 256, 145, 49 Hz | 30.7, 29.9, 14.4 kHz | missed at ss_cold |
-| Phase margin | ≥ 45° | 95, 99, 96° | 99, 94, 94° | 94, 94, 96° | met |
-| Phase margin, common-mode loop | ≥ 45° | 65, 61, 57° | 91, 77, 73° | 79, 55, 51° | met |
-| THD, 200 mV p-p at 100 Hz | ≤ 1 % | 0.16 % | 6.8 % | 0.13 % | missed at ss_cold |
-| Input noise, 10 Hz to 1 kHz | ≤ 400 µVrms | 39 µVrms | 201 µVrms | 19 µVrms | met |
-| Wake-up to 1 mV | ≤ 1000 µs | 750 µs | not settled in 3 ms | 71 µs | missed at ss_cold |
-| Power at 0.3 V, 27 C | ≤ 140 nW | 84.9 nW | | | met |
-| Power-down current (stretch) | ≤ 1 nA | | | 760 nA | missed |
-| Output ripple, sampling switch open | ≤ 1000 µV | 86 µV | 35 µV | 27 µV | met (project row) |
-| CMRR (reported) | | 75.7 dB | 79.2 dB | 66.9 dB | |
-| Offset sigma, 30 seeds (reported) | | 2.75 mV | | | |
-| CMRR mean, 30 seeds (reported) | | 64.8 dB | | | |
+| Tracking error of the closed buffer | ≤ 2000 µV | 643 µV | 888 µV | 12800 µV | missed at ff_hot |
+| Open-loop DC gain | ≥ 66 dB | 46.2, 55.9, 35.9 dB | 51.0, 50.5, 31.0 dB | 39.4, 51.4, 31.5 dB | missed |
+| Unity-gain frequency, 20 pF | ≥ 2 kHz | 2.84, 3.30, 2.15 kHz | 2.21, 2.30, 1.65 kHz | 6.55, 7.78, 4.21 kHz | missed at ss_cold, 5vdd/6 |
+| Phase margin | ≥ 45° | 69, 70, 80° | 75, 64, 70° | 58, 60, 72° | met |
+| Phase margin, common-mode loop | ≥ 45° | 48, 46, 48° | 72, 68, 73° | 55, 45.2, 58° | met |
+| Phase margin, bias loops, 2 pF on `iref` | ≥ 45° | 51.7° | 77.4° | 82.2° | met |
+| Start-up, tracking error 5 ms after the ramp | ≤ 2000 µV | 16 µV | 113 µV | 843 µV | met |
+| THD, 200 mV p-p at 100 Hz | ≤ 1 % | 1.04 % | 1.52 % | 2.74 % | missed |
+| Input noise, 10 Hz to 1 kHz | ≤ 400 µVrms | 34 µVrms | 36 µVrms | 26 µVrms | met |
+| Wake-up to 1 mV | ≤ 1000 µs | 630 µs | 1648 µs | 60 µs | missed at ss_cold |
+| Power at 0.3 V, 27 C | ≤ 140 nW | 77.3 nW | | 171.8 nW (printed) | met |
+| Power-down current (stretch) | ≤ 1 nA | 6.3 nA (printed) | | 275 nA | missed |
+| Output park error | | -7.8 mV | -32.4 mV | -4.6 mV | |
+| Output ripple, sampling switch open | ≤ 1000 µV | 234 µV | 7.9 µV | 6.7 µV | met (project row) |
+| CMRR (reported) | | 69.9 dB | 58.2 dB | 32.7 dB | |
+| Offset sigma, 30 seeds (reported) | | 2.19 mV | | | read from the samples' logs |
+| CMRR mean, 30 seeds (reported) | | 69.9 dB | | | read from the samples' logs |
 
-The rows still open, with their reasons and best figures, are in `signoff/pending`,
-together with the parts that are not built yet: the drawn core, the model and the
-datasheet. ss_cold is the case the plan foresaw: at 0.27 V and 0 C a
-`pfet_01v8_lvt` needs more gate drive than the supply gives for the bias current.
+The park error at ss_cold is from `signoff sim signoff/cenra.toml power --corner
+ss_cold`, since the whole run takes the power bench at tt and ff_hot only. The
+offset sigma and the CMRR mean are the sample standard deviation and the mean of the
+30 values that the mismatch samples printed. The whole run reports both rows as not
+measured, because sample 27 prints its offset and CMRR and then fails its loop-gain
+sweep at a swing end, which voids that run.
+
+At ff_hot the tracking error and the THD are raised by the extraction's junction
+areas: the extraction gives the whole diffusion of a net to one of its devices, here
+a dummy in the input p-well, and rerunning the same decks with each device at its own
+areas gives 2.23 mV and 0.55 % (`signoff/pending`, row on extracted junction areas).
+The rows still open, with their reasons, best figures and attempts, are in
+`signoff/pending`, together with the parts that are not built yet: the model, its
+bench and the datasheet. The drawn core alone is judged by
+`signoff run signoff/cenra_ota.toml` (DRC, LVS, the planted layout fault, and the
+phase margin of the unity-gain loop on the extracted core, 77473 µm²).
 
 ## Sign-off
 
-The project needs `signoff`, the machine's tested sign-off command. It runs every
-bench under `benches/` at every corner of `signoff/cenra.limits.toml`, the 30-seed
-mismatch rows and the planted fault, and judges each figure against the
-specification's limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
+The project needs `signoff`, the machine's tested sign-off command. On
+`signoff/cenra.toml` it runs every bench under `benches/` at every corner of
+`signoff/cenra.limits.toml`, the 30-seed mismatch rows and the planted circuit fault,
+and judges each figure against the specification's limits. On `signoff/cenra_ota.toml`
+it checks the drawn core (DRC, LVS, extraction, one phase-margin row and the planted
+layout fault). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`.
 
 ## Use
@@ -77,13 +98,20 @@ means that everything that failed is listed in `signoff/pending`.
 Two commands do all the set-up on a fresh machine with the kit and `signoff`:
 
 ```
-make          # the function bench at tt, printing its figures
-make test     # what CI runs: pytest, signoff run on every configuration, the pending list
+make              # the drawn core, then the function bench at tt, printing its figures
+make test         # what CI runs: pytest, signoff run on every configuration, the pending list
+make layout       # the core's GDS and its kit-only netlist under build/layout
+make layout-plot  # doc/layout.png from that GDS
+make mismatch     # 30 seeds of the bias and function benches at ss_cold and ff_hot, thd and wake at tt
+make crossings    # each block's shortest bench at the crossings outside CI
 ```
+
+The last two write their tables to `doc/mismatch.rst` and `doc/crossings.rst`, with
+the command and date of the run.
 
 `make tables` writes the gm/ID and gmb/ID tables to `build/sizing/` and refreshes
 `sizing/operating_points.md`. CI runs `.ci/run`, which installs the pinned Python
-packages (numpy, scipy, pytest, matplotlib) and calls `make test`.
+packages (numpy, scipy, pytest, matplotlib, gdstk) and calls `make test`.
 
 ## Layout of the repository
 
@@ -91,7 +119,9 @@ packages (numpy, scipy, pytest, matplotlib) and calls `make test`.
 |---|---|
 | `spice/` | one hand-written subcircuit a block, `cenra_buffer` at the top |
 | `benches/` | plain ngspice decks, named as the limits name them, and their post scripts |
-| `cenra/` | THD, noise integration, settling time and worst-case pick |
+| `cenra/` | THD, noise integration, settling time, worst-case pick and the devices of each stage |
+| `layout/` | the gdstk script that draws the core and the script that plots it |
+| `records/` | the configurations and table script of the records outside CI |
 | `sizing/` | the table generator and the operating points of the blocks |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
