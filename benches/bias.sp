@@ -59,6 +59,20 @@ let replica_na = 1e9*abs(@m.xbias.xrep.msky130_fd_pr__pfet_01v8_lvt[id])
 let bias_na = 1e9*i(vbias)
 print unit_na copy_na reference_na replica_na bias_na
 
+* stage currents at the last point, from the devices that meet each stage's nets
+* setcs keeps the path's case, which ngspice lowers on every other line
+setcs stage_script = '$ROOT/benches/stages.py'
+listing e > listing.txt
+foreach group first_p first_m gain output bias
+  set devices = ( `python3 $stage_script listing.txt $group` )
+  let total = 0
+  foreach device $devices
+    let total = total + abs(@{$device}[id])
+  end
+  let stage_{$group}_na = total*1e9
+  print stage_{$group}_na
+end
+
 set wr_singlescale
 set wr_vecnames
 foreach loop vbg vbi

@@ -41,9 +41,11 @@ let vbi_mv = vbi_level*1e3
 print vbg_mv vbb_mv vbi_mv
 
 * stage currents at the last point, from the devices that meet each stage's nets
+* setcs keeps the path's case, which ngspice lowers on every other line
+setcs stage_script = '$ROOT/benches/stages.py'
 listing e > listing.txt
 foreach group first_p first_m gain output bias
-  set devices = ( `python3 $ROOT/benches/stages.py listing.txt $group` )
+  set devices = ( `python3 $stage_script listing.txt $group` )
   let total = 0
   foreach device $devices
     let total = total + abs(@{$device}[id])

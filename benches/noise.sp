@@ -27,9 +27,11 @@ set wr_singlescale
 set wr_vecnames
 wrdata noise.dat inoise_spectrum
 * stage currents at the last point, from the devices that meet each stage's nets
+* setcs keeps the path's case, which ngspice lowers on every other line
+setcs stage_script = '$ROOT/benches/stages.py'
 listing e > listing.txt
 foreach group first_p first_m gain output bias
-  set devices = ( `python3 $ROOT/benches/stages.py listing.txt $group` )
+  set devices = ( `python3 $stage_script listing.txt $group` )
   let total = 0
   foreach device $devices
     let total = total + abs(@{$device}[id])

@@ -62,9 +62,11 @@ foreach level 0.1666667 0.5 0.8333333
   print in_mv o1_cm_mv cm2_offset_mv
 
   * stage currents at the last point, from the devices that meet each stage's nets
+  * setcs keeps the path's case, which ngspice lowers on every other line
+  setcs stage_script = '$ROOT/benches/stages.py'
   listing e > listing.txt
   foreach group first_p first_m gain output bias
-    set devices = ( `python3 $ROOT/benches/stages.py listing.txt $group` )
+    set devices = ( `python3 $stage_script listing.txt $group` )
     let total = 0
     foreach device $devices
       let total = total + abs(@{$device}[id])

@@ -34,9 +34,11 @@ meas tran ripple pp v(out) from=5.7m to=6m
 let sample_ripple_uv = 1e6*ripple
 print sample_ripple_uv
 * stage currents at the last point, from the devices that meet each stage's nets
+* setcs keeps the path's case, which ngspice lowers on every other line
+setcs stage_script = '$ROOT/benches/stages.py'
 listing e > listing.txt
 foreach group first_p first_m gain output bias
-  set devices = ( `python3 $ROOT/benches/stages.py listing.txt $group` )
+  set devices = ( `python3 $stage_script listing.txt $group` )
   let total = 0
   foreach device $devices
     let total = total + abs(@{$device}[id])

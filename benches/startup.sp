@@ -30,6 +30,20 @@ let track_error_uv = 1e6*abs(out_end - src_end)
 let iref_pin_mv = 1e3*iref_pin
 let vbg_mv = 1e3*vbg_end
 print track_error_uv iref_pin_mv vbg_mv
+
+* stage currents at the last point, from the devices that meet each stage's nets
+* setcs keeps the path's case, which ngspice lowers on every other line
+setcs stage_script = '$ROOT/benches/stages.py'
+listing e > listing.txt
+foreach group first_p first_m gain output bias
+  set devices = ( `python3 $stage_script listing.txt $group` )
+  let total = 0
+  foreach device $devices
+    let total = total + abs(@{$device}[id])
+  end
+  let stage_{$group}_na = total*1e9
+  print stage_{$group}_na
+end
 .endc
 
 .end

@@ -50,7 +50,8 @@ GROUPS = {
     "first_m": lambda d: d.polarity == "p" and net(d.gate) == "vbi" and d.touches("o1m") and "xbias" not in d.path,
     "gain": lambda d: d.polarity == "n" and net(d.gate) in ("o1p", "o1m"),
     "output": lambda d: d.polarity == "p" and net(d.body) in ("o2p", "o2m"),
-    "bias": lambda d: "xbias" in d.path and d.touches("vdd"),
+    # the bias bench feeds the generator from its own supply source, vdd_bias
+    "bias": lambda d: "xbias" in d.path and d.touches("vdd", "vdd_bias"),
 }
 
 

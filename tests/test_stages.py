@@ -60,3 +60,8 @@ def test_script_names_a_missing_device_on_failure(tmp_path):
     result = subprocess.run([sys.executable, str(script), str(tmp_path / "none.txt"), "gain"], capture_output=True, text=True)
     assert result.returncode != 0
     assert result.stdout.split() == ["stage_group_error_gain"]
+
+
+def test_bias_on_its_own_supply(devices):
+    listing = (CASES / "listing.txt").read_text().replace("xbuf.vbg vdd xbuf.vbb", "xbuf.vbg vdd_bias xbuf.vbb")
+    assert members(read_listing(listing), "bias")[0] == "m.xbuf.xbias.xref.msky130_fd_pr__pfet_01v8_lvt"
