@@ -26,26 +26,26 @@ devices that meet each stage's nets, so that they can be read on the extraction.
      - ff_hot
    * - Input pair, a side
      - 5 nA
-     - 5.42 nA
-     - 4.23 nA
+     - 5.93 nA
+     - 4.66 nA
      - 14.1 nA
    * - Gain stage, both sides
      - 20 nA
-     - 38.7 nA
-     - 38.3 nA
+     - 38.9 nA
+     - 38.9 nA
      - 41.9 nA
    * - Output stage, both branches
      - 200 nA
-     - 159 nA
-     - 83.2 nA
+     - 160 nA
+     - 92.5 nA
      - 358 nA
    * - Bias generator from vdd, ``iref`` included
      - 25 nA
-     - 17.4 nA
-     - 14.6 nA
-     - 50.6 nA
+     - 18.0 nA
+     - 15.2 nA
+     - 50.8 nA
 
-Power at tt is 77.3 nW (extracted). At ff_hot it is 171.8 nW, above twice tt,
+Power at tt is 78.1 nW (extracted). At ff_hot it is 171.9 nW, above twice tt,
 because the input pair runs on its current cap and the bias generator draws three
 times its tt current; that case is in ``signoff/pending``.
 
@@ -64,7 +64,7 @@ pull-down move the wells. A 22 pF Miller capacitor from ``vbg`` to the pin makes
 
 ``vbi`` comes from a replica that is a quarter of the input pair and its current cap
 (three cap units on ``vbg`` in series with W = 128 um, L = 2 um on ``vbi`` with its well
-on ``vcm``), sunk by a quarter of the reference and held at the level by a second
+on ``vcm``), sunk by a copy of 1.5 units and held at the level by a second
 amplifier of the same kind with a class-A output. ``vref`` is a long, narrow pair
 across the supply that stays alive in power-down, helped while running by a second
 pair that power-down cuts. ``ready`` is a small copy of the reference into an NMOS held
@@ -87,8 +87,8 @@ pin are both up.
      - 3.8 mV
      - 318.6 mV
    * - ``vbi``
-     - 222.6 mV
-     - 42.7 mV
+     - 214.7 mV
+     - 33.4 mV
      - 329.6 mV (vdd)
    * - Unit current, W = 4 um on ``vbg`` at mid-supply drain
      - 2.46 nA
@@ -99,13 +99,13 @@ pin are both up.
      - 6.5 dB, 42 Hz, 114.7 deg
      - 55.4 dB, 188 Hz, 82.2 deg
    * - ``vbi`` loop: DC gain, unity-gain frequency, margin
-     - 50.8 dB, 357 Hz, 60.1 deg
-     - 20.1 dB, 120 Hz, 77.4 deg
-     - -78.5 dB: ``vbi`` at vdd, the pair held by its cap
+     - 51.6 dB, 345 Hz, 61.6 deg
+     - 19.7 dB, 105 Hz, 80.4 deg
+     - -77.0 dB: ``vbi`` at vdd, the pair held by its cap
    * - Bias current from vdd, running and in power-down
-     - 17.5 nA, 0.13 nA
-     - 14.6 nA, 0.09 nA
-     - 50.1 nA, 4.05 nA
+     - 18.1 nA, 0.13 nA
+     - 15.2 nA, 0.09 nA
+     - 51.5 nA, 4.05 nA
 
 At ss_cold the reference loop has 6.5 dB of gain, so the pin sits 19 mV below its
 level, and in the ``function`` bench, with the core's wells on ``vbb`` and the release
@@ -248,6 +248,18 @@ C3 is 3.0 pF from out to o1p. C1 and C2 are 1.3 pF from o1 to o2, each in series
 output pole pair in the left half-plane with the converter's switch open. ngspice
 gives that resistor no noise, so the ``noise`` bench leaves it out; its noise reaches
 the input well below the integrated figure.
+
+Distortion
+----------
+
+At 100 Hz the loop gain is the unity-gain frequency over 100 Hz, about 24 at tt and
+18 at ss_cold with ``in`` near vdd, and that frequency falls by a third from vdd/6 to
+5vdd/6 because the third stage is in triode near vdd. The tracking error is then
+larger at the top of the swing, and its asymmetry is the second harmonic. Running the
+input pair at 1.5 times its first share (the ``vbi`` replica sunk by a copy of
+1.5 units) took THD at tt from 1.04 to 0.88 %; twice the share starves the pair's
+current cap at ss_cold. The three tries are in the design failure note on distortion
+at tt and ss_cold; ss_cold and ff_hot stay in ``signoff/pending``.
 
 Power-down
 ----------

@@ -39,7 +39,13 @@ from the third stage in triode within 55 mV of vdd and from ``cmfb`` at its floo
      - 2.05
      - 27.6
 
-The figures are from the schematic, in operating points of the closed buffer at the
+A third pass, on the regulated bias generator and the drawn core, took the input
+NMOS to 56/1 um and the ``cmfb`` diode to 14/1 um: 2.17 mV at ss_cold with ``in`` at
+vdd/6, 12.5 mV at ff_hot as extracted (12.8 mV before), and the ``cmfb`` margin at
+ff_hot fell to 44.3 degrees (``signoff sim signoff/cenra.toml function openloop cmfb``
+at ss_cold and ff_hot, 2026-12-24). It was not taken.
+
+The table's figures are from the schematic, in operating points of the closed buffer at the
 ``function`` bench's levels, under a behavioural stand-in for the regulated bias
 generator, with the output stage still behind the footer. The first two rows repeat
 in the ``function`` bench (3944 and 2297 uV at ff_hot).

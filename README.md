@@ -48,30 +48,28 @@ Where three values are given they are at `in` = vdd/6, vdd/2, 5vdd/6.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Tracking error of the closed buffer | ≤ 2000 µV | 643 µV | 888 µV | 12800 µV | missed at ff_hot |
-| Open-loop DC gain | ≥ 66 dB | 46.2, 55.9, 35.9 dB | 51.0, 50.5, 31.0 dB | 39.4, 51.4, 31.5 dB | missed |
-| Unity-gain frequency, 20 pF | ≥ 2 kHz | 2.84, 3.30, 2.15 kHz | 2.21, 2.30, 1.65 kHz | 6.55, 7.78, 4.21 kHz | missed at ss_cold, 5vdd/6 |
-| Phase margin | ≥ 45° | 69, 70, 80° | 75, 64, 70° | 58, 60, 72° | met |
-| Phase margin, common-mode loop | ≥ 45° | 48, 46, 48° | 72, 68, 73° | 55, 45.2, 58° | met |
-| Phase margin, bias loops, 2 pF on `iref` | ≥ 45° | 51.7° | 77.4° | 82.2° | met |
-| Start-up, tracking error 5 ms after the ramp | ≤ 2000 µV | 16 µV | 113 µV | 843 µV | met |
-| THD, 200 mV p-p at 100 Hz | ≤ 1 % | 1.04 % | 1.52 % | 2.74 % | missed |
-| Input noise, 10 Hz to 1 kHz | ≤ 400 µVrms | 34 µVrms | 36 µVrms | 26 µVrms | met |
-| Wake-up to 1 mV | ≤ 1000 µs | 630 µs | 1648 µs | 60 µs | missed at ss_cold |
-| Power at 0.3 V, 27 C | ≤ 140 nW | 77.3 nW | | 171.8 nW (printed) | met |
+| Tracking error of the closed buffer | ≤ 2000 µV | 642 µV | 1021 µV | 12800 µV | missed at ff_hot |
+| Open-loop DC gain | ≥ 66 dB | 46.2, 55.9, 35.6 dB | 34.6, 51.1, 30.4 dB | 39.4, 51.4, 31.5 dB | missed |
+| Unity-gain frequency, 20 pF | ≥ 2 kHz | 3.08, 3.58, 2.37 kHz | 2.84, 2.61, 1.82 kHz | 6.55, 7.78, 4.21 kHz | missed at ss_cold, 5vdd/6 |
+| Phase margin | ≥ 45° | 68, 69, 78° | 74, 65, 69° | 58, 60, 72° | met |
+| Phase margin, common-mode loop | ≥ 45° | 48, 46, 48° | 82, 67, 71° | 55, 45.2, 58° | met |
+| Phase margin, bias loops, 2 pF on `iref` | ≥ 45° | 51.7° | 80.4° | 82.2° | met |
+| Start-up, tracking error 5 ms after the ramp | ≤ 2000 µV | 16 µV | 126 µV | 843 µV | met |
+| THD, 200 mV p-p at 100 Hz | ≤ 1 % | 0.88 % | 1.24 % | 2.74 % | missed at ss_cold and ff_hot |
+| Input noise, 10 Hz to 1 kHz | ≤ 400 µVrms | 33 µVrms | 34 µVrms | 26 µVrms | met |
+| Wake-up to 1 mV | ≤ 1000 µs | 586 µs | 1672 µs | 62 µs | missed at ss_cold |
+| Power at 0.3 V, 27 C | ≤ 140 nW | 78.1 nW | | 171.9 nW (printed) | met |
 | Power-down current (stretch) | ≤ 1 nA | 6.3 nA (printed) | | 275 nA | missed |
-| Output park error | | -7.8 mV | -32.4 mV | -4.6 mV | |
-| Output ripple, sampling switch open | ≤ 1000 µV | 234 µV | 7.9 µV | 6.7 µV | met (project row) |
-| CMRR (reported) | | 69.9 dB | 58.2 dB | 32.7 dB | |
-| Offset sigma, 30 seeds (reported) | | 2.19 mV | | | read from the samples' logs |
-| CMRR mean, 30 seeds (reported) | | 69.9 dB | | | read from the samples' logs |
+| Output park error | | -7.6 mV | -34.5 mV | -4.6 mV | |
+| Output ripple, sampling switch open | ≤ 1000 µV | 260 µV | 9.9 µV | 6.6 µV | met (project row) |
+| CMRR (reported) | | 69.8 dB | 53.3 dB | 32.7 dB | |
+| Offset sigma, 30 seeds (reported) | | 2.20 mV | | | |
+| CMRR mean, 30 seeds (reported) | | 70.0 dB | | | |
 
 The park error at ss_cold is from `signoff sim signoff/cenra.toml power --corner
-ss_cold`, since the whole run takes the power bench at tt and ff_hot only. The
-offset sigma and the CMRR mean are the sample standard deviation and the mean of the
-30 values that the mismatch samples printed. The whole run reports both rows as not
-measured, because sample 27 prints its offset and CMRR and then fails its loop-gain
-sweep at a swing end, which voids that run.
+ss_cold` on the same sources, since the whole run takes the power bench at tt and
+ff_hot only. The offset sigma and the CMRR mean are the whole run's, over the locked
+30 seeds at tt.
 
 At ff_hot the tracking error and the THD are raised by the extraction's junction
 areas: the extraction gives the whole diffusion of a net to one of its devices, here
