@@ -76,8 +76,10 @@ areas: the extraction gives the whole diffusion of a net to one of its devices, 
 a dummy in the input p-well, and rerunning the same decks with each device at its own
 areas gives 2.23 mV and 0.55 % (`signoff/pending`, row on extracted junction areas).
 The rows still open, with their reasons, best figures and attempts, are in
-`signoff/pending`, together with the parts that are not built yet: the model, its
-bench and the datasheet. The drawn core alone is judged by
+`signoff/pending`, together with the parts that are not built yet: the model's long
+sweeps, the second circuit fault and the datasheet. The error and noise model and its
+comparison with the transistors (THD 11.9 dB apart at tt, over the 3 dB of the
+`model_thd` row) are in `doc/model.rst`. The drawn core alone is judged by
 `signoff run signoff/cenra_ota.toml` (DRC, LVS, the planted layout fault, and the
 phase margin of the unity-gain loop on the extracted core, 77473 µm²).
 
@@ -116,8 +118,8 @@ packages (numpy, scipy, pytest, matplotlib, gdstk) and calls `make test`.
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, `cenra_buffer` at the top |
-| `benches/` | plain ngspice decks, named as the limits name them, and their post scripts |
-| `cenra/` | THD, noise integration, settling time, worst-case pick and the devices of each stage |
+| `benches/` | plain ngspice decks, named as the limits name them, their post scripts, and the model's command bench |
+| `cenra/` | THD, noise integration, settling time, worst-case pick, the devices of each stage, and the error and noise model |
 | `layout/` | the gdstk script that draws the core and the script that plots it |
 | `records/` | the configurations and table script of the records outside CI |
 | `sizing/` | the table generator and the operating points of the blocks |
