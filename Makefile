@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all function tables layout layout-plot test clean mismatch crossings
+.PHONY: all function tables layout layout-plot test clean mismatch crossings sweeps plots
 
 all: function
 
@@ -37,3 +37,10 @@ mismatch:
 
 crossings:
 	$(PYTHON) records/tabulate.py crossings
+
+sweeps:
+	$(PYTHON) records/sweeps.py
+
+# the datasheet's curves, from bench runs at tt and power at every corner
+plots: layout
+	$(PYTHON) records/plots.py

@@ -87,6 +87,11 @@ foreach level 0.1666667 0.5 0.8333333
   let pm_last = 180 + phase_last - 360*ceil(phase_last/360)
   let pm_deg = min(pm_first, pm_last)
   print pm_first pm_last pm_deg
+
+  * the loop response for the datasheet's plot
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_$level.dat loop_db loop_deg
 end
 .endc
 

@@ -2,7 +2,7 @@
 
 .include ../spice/cenra_buffer.spice
 
-.param vdd=0.3 iref=10n
+.param vdd=0.3 iref=10n ampl={vdd/3}
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
@@ -13,8 +13,8 @@ iref_in aux nref {iref}
 xsinkd nref nref 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsinko iref nref 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* electrode through 100 kohm, two-thirds of the supply peak to peak
-vsrc src 0 dc {vdd/2} sin({vdd/2} {vdd/3} 100)
+* electrode through 100 kohm, two-thirds of the supply peak to peak unless ampl is set
+vsrc src 0 dc {vdd/2} sin({vdd/2} {ampl} 100)
 rsrc src in 100k
 
 xbuf vdd 0 in out pd iref cenra_buffer

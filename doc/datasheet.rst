@@ -1,0 +1,206 @@
+Cenra datasheet
+===============
+
+Cenra is a 0.3 V rail-to-rail unity-gain buffer hard macro in SKY130 for an
+energy-harvesting ECG patch. It drives the 20 pF sampling capacitor of a 0.3 V
+converter from an electrode of 100 kOhm, so the converter needs no charge pump. The
+core is a body-driven three-stage OTA closed at unity gain, biased in weak inversion
+from a 10 nA reference, with reverse nested Miller compensation and a power-down pin.
+Its power-down inverter is a pair of transistors in the core, and Cenra has no clocked
+logic, so there is no logic view.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 0.27 to 0.33 V, and 0 V
+   * - in
+     - input
+     - vss to vdd, through the electrode's 100 kOhm
+   * - out
+     - output
+     - follows ``in`` into 20 pF, parked near vdd/2 in power-down
+   * - pd
+     - input
+     - power-down when high, held high while vdd ramps
+   * - iref
+     - input
+     - 10 nA sunk while ``pd`` is low
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 0.27 to 0.33 V
+   * - Temperature
+     - 0 to 70 C
+   * - Reference current
+     - 10 nA into ``iref``
+   * - Source
+     - 100 kOhm electrode
+   * - Load
+     - 20 pF, or the converter's wiring alone while its switch is open
+
+The corners are tt (process tt, 0.30 V, 27 C), ss_cold (ss, 0.27 V, 0 C, high
+passives) and ff_hot (ff, 0.33 V, 70 C, low passives).
+
+Results
+-------
+
+Every transistor figure is from the extracted core (capacitance only) and the bias
+generator's schematic, from ``signoff run signoff/cenra.toml`` on 2026-12-24, unless
+another run is named. Where three values are given they are at ``in`` = vdd/6, vdd/2
+and 5vdd/6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+   * - Tracking error
+     - at most 2000 uV
+     - 642 uV
+     - 1021 uV
+     - 12800 uV
+     - missed at ff_hot
+   * - Open-loop gain
+     - at least 66 dB
+     - 46.2, 55.9, 35.6 dB
+     - 34.6, 51.1, 30.4 dB
+     - 39.4, 51.4, 31.5 dB
+     - missed
+   * - Unity-gain frequency, 20 pF
+     - at least 2 kHz
+     - 3.08, 3.58, 2.37 kHz
+     - 2.84, 2.61, 1.82 kHz
+     - 6.55, 7.78, 4.21 kHz
+     - missed at ss_cold, 5vdd/6
+   * - Phase margin
+     - at least 45 deg
+     - 68, 69, 78 deg
+     - 74, 65, 69 deg
+     - 58, 60, 72 deg
+     - met
+   * - Phase margin, common-mode loop
+     - at least 45 deg
+     - 48, 46, 48 deg
+     - 82, 67, 71 deg
+     - 55, 45.2, 58 deg
+     - met
+   * - Phase margin, bias loops, 2 pF on ``iref``
+     - at least 45 deg
+     - 51.7 deg
+     - 80.4 deg
+     - 82.2 deg
+     - met
+   * - Start-up, error 5 ms after the supply ramp
+     - at most 2000 uV
+     - 16 uV
+     - 126 uV
+     - 843 uV
+     - met
+   * - THD, 200 mV peak-to-peak at 100 Hz
+     - at most 1 %
+     - 0.88 %
+     - 1.24 %
+     - 2.74 %
+     - missed at ss_cold and ff_hot
+   * - Input noise, 10 Hz to 1 kHz
+     - at most 400 uVrms
+     - 33 uVrms
+     - 34 uVrms
+     - 26 uVrms
+     - met
+   * - Wake-up to within 1 mV
+     - at most 1000 us
+     - 586 us
+     - 1672 us
+     - 62 us
+     - missed at ss_cold
+   * - Power
+     - at most 140 nW at tt
+     - 78.1 nW
+     - 37.2 nW (1)
+     - 171.9 nW
+     - met
+   * - Power-down current (stretch)
+     - at most 1 nA at ff_hot
+     - 6.3 nA
+     - 0.31 nA (1)
+     - 275 nA
+     - missed
+   * - Output ripple, switch open
+     - at most 1000 uV
+     - 260 uV
+     - 9.9 uV
+     - 6.6 uV
+     - met
+   * - CMRR
+     -
+     - 69.8 dB
+     - 53.3 dB
+     - 32.7 dB
+     - reported
+   * - Offset sigma, 30 seeds
+     -
+     - 2.20 mV
+     -
+     -
+     - reported
+   * - Model THD against transistors
+     - within 3 dB at tt
+     - 11.9 dB (2)
+     -
+     -
+     - missed
+
+(1) ``signoff sim signoff/cenra.toml power --corner ss_cold`` on the same sources,
+since the whole run takes the power bench at tt and ff_hot only.
+(2) ``signoff sim signoff/cenra.toml model --corner tt``: the model gives 0.223 % and
+the transistors 0.877 %. The model and its comparison are in the model notes.
+
+At ff_hot the tracking error and the THD are raised by the extraction's junction
+areas, which put the whole diffusion of a net on one device in the input p-well.
+With each device at its own areas the same decks give 2.23 mV and 0.55 %. Every
+unmet row, with its analysis and the tries made, is listed in ``signoff/pending``.
+
+Curves
+------
+
+The curves are drawn by ``records/plots.py`` from ``signoff sim`` runs of the benches on
+the extracted core; the model's curves are from the ``model`` bench's parameters of the
+same run.
+
+.. image:: plots/openloop.png
+
+.. image:: plots/thd.png
+
+.. image:: plots/noise.png
+
+.. image:: plots/wake.png
+
+.. image:: plots/power.png
+
+Layout
+------
+
+The core is 358 by 216 um, drawn by ``layout/cenra_ota.py``; the plot is from
+``layout/plot.py``.
+
+.. image:: layout.png

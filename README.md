@@ -104,10 +104,13 @@ make layout       # the core's GDS and its kit-only netlist under build/layout
 make layout-plot  # doc/layout.png from that GDS
 make mismatch     # 30 seeds of the bias and function benches at ss_cold and ff_hot, thd and wake at tt
 make crossings    # each block's shortest bench at the crossings outside CI
+make sweeps       # THD, dynamic range and noise from the model at three corners, with transistor checks
+make plots        # the datasheet's curves under doc/plots from bench runs
 ```
 
-The last two write their tables to `doc/mismatch.rst` and `doc/crossings.rst`, with
-the command and date of the run.
+The records write their tables to `doc/mismatch.rst`, `doc/crossings.rst` and
+`doc/sweeps.rst`, with the command and date of the run. The datasheet is
+`doc/datasheet.rst`.
 
 `make tables` writes the gm/ID and gmb/ID tables to `build/sizing/` and refreshes
 `sizing/operating_points.md`. CI runs `.ci/run`, which installs the pinned Python
