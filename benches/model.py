@@ -371,7 +371,12 @@ wrdata transistor_thd.dat v(out)
 
     # the model beside the transistors
     swing = [level for level in parameters.levels if vdd / 6 - 1e-6 <= level.vout_v <= 5 * vdd / 6 + 1e-6]
-    model_thd = model.thd_percent(parameters, amplitude, THD_FREQ)
+    try:
+        model_thd = model.thd_percent(parameters, amplitude, THD_FREQ)
+    except MeasurementError as error:
+        # no THD figure, so the row comparing it is not measured and fails
+        print(f"model THD not evaluated: {error}")
+        model_thd = None
     post.figure("model_gain_db", min(20 * np.log10(model.open_loop_gain(level)) for level in swing))
     post.figure("model_gain_mid_db", 20 * np.log10(model.open_loop_gain(mid)))
     post.figure("model_ugf_hz", min(model.unity_gain_hz(level, parameters.c3_f, parameters.c1_f) for level in swing))
@@ -379,9 +384,10 @@ wrdata transistor_thd.dat v(out)
     post.figure("model_offset_uv", 1e6 * model.offset_sigma(parameters, mid))
     post.figure("model_noise_uvrms", 1e6 * model.integrated_noise(parameters, mid, 10, 1000))
     post.figure("transistor_noise_uvrms", 1e6 * transistor_noise)
-    post.figure("model_thd_pct", model_thd)
     post.figure("transistor_thd_pct", transistor_thd)
-    post.figure("thd_error_db", abs(20 * np.log10(model_thd / transistor_thd)))
+    if model_thd is not None:
+        post.figure("model_thd_pct", model_thd)
+        post.figure("thd_error_db", abs(20 * np.log10(model_thd / transistor_thd)))
 
 
 post.run(main)

@@ -91,7 +91,7 @@ foreach level 0.1666667 0.5 0.8333333
   * the loop response for the datasheet's plot
   set wr_singlescale
   set wr_vecnames
-  wrdata loop_$level.dat loop_db loop_deg
+  wrdata loop_$level loop_db loop_deg
 end
 .endc
 

@@ -142,13 +142,13 @@ class Profile:
     """The level-dependent figures as cubic splines through the simulated levels."""
 
     def __init__(self, parameters):
-        levels = sorted(parameters.levels, key=lambda level: level.vout_v)
+        levels = parameters.levels
         if len(levels) < 4:
             raise MeasurementError(f"{len(levels)} levels, the distortion model needs four or more")
         self.parameters = parameters
         vout = [level.vout_v for level in levels]
-        if len(set(vout)) != len(vout):
-            raise MeasurementError("two levels at the same output")
+        if not all(later > earlier for earlier, later in zip(vout, vout[1:])):
+            raise MeasurementError("the output does not rise from level to level, so the buffer does not follow its input")
         unity = [unity_gain_hz(level, parameters.c3_f, parameters.c1_f) for level in levels]
         gain = [open_loop_gain(level) for level in levels]
         # logs of the crossing and the gain, which stay positive between levels

@@ -169,6 +169,12 @@ and 5vdd/6.
      -
      -
      - missed
+   * - Model unity-gain frequency (project row)
+     - at least 2 kHz at tt
+     - 2958 Hz, model (2)
+     -
+     -
+     - met
 
 (1) ``signoff sim signoff/cenra.toml power --corner ss_cold`` on the same sources,
 since the whole run takes the power bench at tt and ff_hot only.
@@ -183,19 +189,36 @@ unmet row, with its analysis and the tries made, is listed in ``signoff/pending`
 Curves
 ------
 
-The curves are drawn by ``records/plots.py`` from ``signoff sim`` runs of the benches on
-the extracted core; the model's curves are from the ``model`` bench's parameters of the
-same run.
+The curves are drawn by ``records/plots.py`` (``make plots``, run on 2026-12-24) from
+``signoff sim`` runs of the benches at tt on the extracted core and the bias
+generator's schematic. The model's curves use the parameters that the ``model`` bench
+took in the same run.
 
-.. image:: plots/openloop.png
+.. figure:: plots/openloop.png
 
-.. image:: plots/thd.png
+   Loop gain and phase of the unity-gain loop into 20 pF (``openloop`` bench), at
+   ``in`` = vdd/6, vdd/2 and 5vdd/6.
 
-.. image:: plots/noise.png
+.. figure:: plots/thd.png
 
-.. image:: plots/wake.png
+   THD at 100 Hz against amplitude: the model, and the transistors (``thd`` bench
+   with its amplitude set). From 100 mV peak-to-peak up the model is 3 to 4.3 times
+   low, and below 50 mV it is high, as the model notes explain.
 
-.. image:: plots/power.png
+.. figure:: plots/noise.png
+
+   Input-referred noise density with the 100 kOhm electrode (``noise`` bench), and
+   the model's density at vdd/2.
+
+.. figure:: plots/wake.png
+
+   The ``wake`` bench: the supply ramps in power-down, ``pd`` is released at 3 ms with
+   ``in`` at 5vdd/6; the supply is cut and ramps again, and ``pd`` is released at
+   10 ms with ``in`` at vdd/6. In power-down the output is parked near vdd/2.
+
+.. figure:: plots/power.png
+
+   Power from vdd with the bias generator (``power`` bench) at each corner.
 
 Layout
 ------

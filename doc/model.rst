@@ -121,6 +121,21 @@ unity-gain frequency is 25 to 33 % high because the transistors roll off faster 
 distortion comes from: the electrode node is clean (second harmonic 0.044 mV), while the
 common-mode nodes carry large harmonics (``vbi`` 8.8 mV, ``cmfb`` 5.1 mV, ``cm2``
 3.5 mV of second harmonic), because the input common mode is the signal itself. The
-model's distortion is differential only. Its CMRR expression, which would carry that
+``vbi`` loop holds the pair current against the moving wells with a crossing near
+345 Hz, so at 100 Hz ``vbi`` swings 19.4 mV, and each millivolt on it moves the current
+of both sides by about 0.18 nA (6 nA over n UT). The ``cmfb`` loop cancels most of that common-mode
+current, and what is left reaches o1m and o1p through different impedances, because C3
+sits on o1p alone, so it appears as a differential error. The model's distortion is
+differential only. Its CMRR expression, which would carry that
 path, takes the output pair's current cap as a tail, but at tt the cap works in triode,
 and the expression is 34 dB short at vdd/2. Both stay in ``signoff/pending``.
+
+Planted fault
+-------------
+
+The project row ``model_ugf`` holds the model's own unity-gain frequency at tt to the
+specification's 2 kHz. The planted fault ``input_nmos_body_on_vss`` ties the input
+NMOS bodies to vss, as for a plain NMOS load, so only the PMOS bodies take the input.
+On it the model's crossing falls to 1352 Hz (``signoff sim signoff/cenra.toml model
+--corner tt`` on a patched copy, 2026-12-24), against 2958 Hz without it, and the
+output no longer reaches 5vdd/6, so the model gives no THD.

@@ -51,7 +51,7 @@ def loop_plot(spec):
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(SIZE[0], 4.2), sharex=True)
     for level, label in (("0.1666667", "vdd/6"), ("0.5", "vdd/2"), ("0.8333333", "5vdd/6")):
         freq, magnitude, degrees = waveform.read_columns(
-            one(spec / "openloop", f"tt/loop_{level}.dat"), ["frequency", "loop_db", "loop_deg"])
+            one(spec / "openloop", f"tt/loop_{level}"), ["frequency", "loop_db", "loop_deg"])
         gain.semilogx(freq, magnitude, label=label)
         phase.semilogx(freq, degrees, label=label)
     gain.set_ylabel("loop gain (dB)")

@@ -145,3 +145,9 @@ def test_wrong_parameter_rejected(tmp_path, edit):
 def test_too_few_levels():
     with pytest.raises(MeasurementError):
         model.distortion(replace(parameters(), levels=(level(0.1), level(0.2))), 0.1, 100)
+
+
+def test_output_that_stops_following_is_rejected():
+    levels = [level(v) for v in (0.05, 0.1, 0.15, 0.2)] + [level(0.19)]
+    with pytest.raises(MeasurementError):
+        model.distortion(parameters(levels), 0.1, 100)

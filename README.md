@@ -62,6 +62,8 @@ Where three values are given they are at `in` = vdd/6, vdd/2, 5vdd/6.
 | Power-down current (stretch) | ≤ 1 nA | 6.3 nA (printed) | | 275 nA | missed |
 | Output park error | | -7.6 mV | -34.5 mV | -4.6 mV | |
 | Output ripple, sampling switch open | ≤ 1000 µV | 260 µV | 9.9 µV | 6.6 µV | met (project row) |
+| Model THD against the transistors | within 3 dB at tt | 11.9 dB | | | missed (model 0.223 %, transistors 0.877 %) |
+| Model unity-gain frequency (project row) | ≥ 2 kHz at tt | 2958 Hz (model) | | | met |
 | CMRR (reported) | | 69.8 dB | 53.3 dB | 32.7 dB | |
 | Offset sigma, 30 seeds (reported) | | 2.20 mV | | | |
 | CMRR mean, 30 seeds (reported) | | 70.0 dB | | | |
@@ -87,7 +89,7 @@ phase margin of the unity-gain loop on the extracted core, 77473 µm²).
 
 The project needs `signoff`, the machine's tested sign-off command. On
 `signoff/cenra.toml` it runs every bench under `benches/` at every corner of
-`signoff/cenra.limits.toml`, the 30-seed mismatch rows and the planted circuit fault,
+`signoff/cenra.limits.toml`, the 30-seed mismatch rows and the two planted circuit faults,
 and judges each figure against the specification's limits. On `signoff/cenra_ota.toml`
 it checks the drawn core (DRC, LVS, extraction, one phase-margin row and the planted
 layout fault). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
