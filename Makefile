@@ -32,13 +32,13 @@ clean:
 	rm -rf build
 
 # records too long for CI, written to doc/ with the date of the run
-mismatch:
+mismatch: layout
 	$(PYTHON) records/tabulate.py mismatch
 
-crossings:
+crossings: layout
 	$(PYTHON) records/tabulate.py crossings
 
-sweeps:
+sweeps: layout
 	$(PYTHON) records/sweeps.py
 
 # the datasheet's curves, from bench runs at tt and power at every corner
