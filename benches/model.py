@@ -205,11 +205,11 @@ def read_devices(rows):
     return values
 
 
-def block_device(kind, name, path, instance, terminals, extra=""):
+def block_device(kind, name, path, instance, terminals):
     model_name, params = schematic_device(path, instance)
     sizes = " ".join(f"{key}={value}" for key, value in params.items())
     drain, gate, source, body = terminals
-    return f"x{kind}{name} {drain} {gate} {source} {body} {model_name} {sizes}{extra}"
+    return f"x{kind}{name} {drain} {gate} {source} {body} {model_name} {sizes}"
 
 
 def main():

@@ -64,7 +64,7 @@ pull-down move the wells. A 22 pF Miller capacitor from ``vbg`` to the pin makes
 
 ``vbi`` comes from a replica that is a quarter of the input pair and its current cap
 (three cap units on ``vbg`` in series with W = 128 um, L = 2 um on ``vbi`` with its well
-on ``vcm``), sunk by a copy of 1.5 units and held at the level by a second
+on ``vcm``), sunk by a copy of 0.375 of the reference and held at the level by a second
 amplifier of the same kind with a class-A output. ``vref`` is a long, narrow pair
 across the supply that stays alive in power-down, helped while running by a second
 pair that power-down cuts. ``ready`` is a small copy of the reference into an NMOS held
@@ -257,7 +257,7 @@ At 100 Hz the loop gain is the unity-gain frequency over 100 Hz, about 24 at tt 
 5vdd/6 because the third stage is in triode near vdd. The tracking error is then
 larger at the top of the swing, and its asymmetry is the second harmonic. Running the
 input pair at 1.5 times its first share (the ``vbi`` replica sunk by a copy of
-1.5 units) took THD at tt from 1.04 to 0.88 %; twice the share starves the pair's
+0.375 of the reference) took THD at tt from 1.04 to 0.88 %; twice the share starves the pair's
 current cap at ss_cold. The three tries are in the design failure note on distortion
 at tt and ss_cold; ss_cold and ff_hot stay in ``signoff/pending``.
 

@@ -3,8 +3,6 @@
 the transistors at two points a corner. Writes doc/sweeps.rst."""
 import datetime
 import math
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,7 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from cenra import model, thd, waveform
+from cenra import model
+from records.runs import simulate, thd_by_amplitude
 
 BUILD = ROOT / "build" / "records" / "sweeps"
 CONFIG = "signoff/cenra.toml"
@@ -28,32 +27,25 @@ CHECKS = (0.3333, 0.6667)
 WORKERS = 6
 
 
-def simulate(name, benches, corner, *options):
+def run(name, benches, corner, options=()):
     out = BUILD / name
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", "0", "--out", str(out), *options]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (BUILD / f"{name}.log").write_text(result.stdout + result.stderr)
-    return out / "spec", result
+    _, stdout = simulate(CONFIG, benches, corner, 0, out, options)
+    (BUILD / f"{name}.log").write_text(stdout)
+    return out / "spec", stdout
 
 
 def parameters_at(corner):
-    spec, result = simulate(f"model_{corner}", ["model"], corner)
+    spec, stdout = run(f"model_{corner}", ["model"], corner)
     found = sorted((spec / "model").glob("*/model_parameters.json"))
     if len(found) != 1:
-        return None, f"model bench gave no parameters ({result.stdout.strip().splitlines()[-1:]})"
+        return None, f"model bench gave no parameters ({stdout.strip().splitlines()[-1:]})"
     return model.read_parameters(found[0]), None
 
 
 def transistor_thd(corner, vdd):
     amplitudes = [round(fraction * vdd / 2, 6) for fraction in CHECKS]
-    spec, result = simulate(f"thd_{corner}", ["thd"], corner, "--at", "ampl=" + ",".join(map(str, amplitudes)))
-    points = {}
-    for record in sorted((spec / "thd").glob("*/thd.dat")):
-        match = re.search(r"\bampl\s*=\s*([0-9.eE+-]+)", (record.parent / "run.sp").read_text())
-        if match:
-            time, value = waveform.read_columns(record, ["time", "v(out)"])
-            points[float(match.group(1))] = thd.thd_percent(time, value, 100, 0.02, 4)
-    return amplitudes, points
+    spec, _ = run(f"thd_{corner}", ["thd"], corner, ["--at", "ampl=" + ",".join(map(str, amplitudes))])
+    return amplitudes, thd_by_amplitude(spec)
 
 
 def dynamic_range(parameters, middle):

@@ -9,11 +9,13 @@ import argparse
 import concurrent.futures
 import datetime
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from records.runs import RecordError, simulate
 
 CROSSINGS = [
     ("ff_low_hot", "ff, 0.27 V, 70 C"),
@@ -52,21 +54,6 @@ SAMPLES = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+) mismatch: (?P<figures>.*)
 
 # signoff sim runs one ngspice a run, so several runs share the cores
 WORKERS = 6
-
-
-class RecordError(Exception):
-    pass
-
-
-def simulate(config, benches, corner, samples, out):
-    command = ["signoff", "sim", config, *benches, "--corner", corner, "--out", str(out)]
-    command += ["--samples", str(samples)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    # a missed row exits 1 with its verdict printed, which the table records; anything else fails
-    missed = result.returncode == 1 and any(line.startswith("row ") for line in result.stdout.splitlines())
-    if result.returncode != 0 and not missed:
-        raise RecordError(f"{' '.join(command)} exited {result.returncode}: {result.stderr.strip()[-400:]}")
-    return command, result.stdout
 
 
 def rows(stdout):

@@ -34,7 +34,7 @@ xfoot_sink sink_foot pdb vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=4.
 * 4.25 units at 10 nA, 2.35 nA a unit, mid-window at every corner
 xref iref vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=17 l=1 nf=4 ad=4.93 as=4.93 pd=36.32 ps=36.32
 
-* copy of 1.5 units (0.375 of the reference), the bias of the replica sink: the pair at
+* copy at 1.5 times a quarter of the reference (0.375 of it), the bias of the replica sink: the pair at
 * 1.5 times its first share took THD at tt from 1.04 to 0.88 % (extracted); twice the
 * share starved the current cap at ss_cold and raised THD there to 3.4 %
 xrep_copy rep_bias vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 ad=1.86 as=1.86 pd=13.38 ps=13.38
@@ -97,7 +97,7 @@ xcomp_ref vbg iref sky130_fd_pr__cap_mim_m3_1 w=105 l=105
 rstrap_vbb vbg vbb sky130_fd_pr__res_generic_m1 w=0.5 l=10
 
 * input-pair replica
-* a quarter of the core pair and its current cap, sunk by the 1.5-unit copy above
+* a quarter of the core pair and its current cap, sunk by the copy above
 xrep_cap rep_source vbg vdd vbb sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
 xrep rep_drain vbi rep_source vcm sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=32 ad=37.12 as=37.12 pd=274.56 ps=274.56
 xrep_sink rep_drain rep_bias rep_foot rep_bias sky130_fd_pr__nfet_01v8_lvt w=256 l=1 nf=64 ad=74.24 as=74.24 pd=549.12 ps=549.12

@@ -29,7 +29,7 @@ note on the ss_cold unity-gain frequency):
      - 1.52
      - 2.74
      -
-   * - 1. Replica sink at 1.5 times (a copy of 1.5 units), taken
+   * - 1. Replica sink at 1.5 times (a copy of 0.375 of the reference), taken
      - 0.88
      - 1.24
      - 2.74

@@ -126,7 +126,7 @@ packages (numpy, scipy, pytest, matplotlib, gdstk) and calls `make test`.
 | `benches/` | plain ngspice decks, named as the limits name them, their post scripts, and the model's command bench |
 | `cenra/` | THD, noise integration, settling time, worst-case pick, the devices of each stage, and the error and noise model |
 | `layout/` | the gdstk script that draws the core and the script that plots it |
-| `records/` | the configurations and table script of the records outside CI |
+| `records/` | the configurations and scripts of the records outside CI and of the datasheet's curves |
 | `sizing/` | the table generator and the operating points of the blocks |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
