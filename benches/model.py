@@ -151,11 +151,17 @@ def selections(devices):
         "output_o2m": select(devices, lambda d: d.polarity == "p" and net(d.body) == "o2m"),
         "node_out": select(devices, touching("out")),
         "tail3": select(devices, lambda d: d.polarity == "p" and net(d.gate) == "vbg" and touching("xout_top")(d)),
-        "mirror3": select(devices, lambda d: d.polarity == "n" and net(d.gate) == "dio" and net(d.drain) == "dio"),
+        # the extraction names drain and source per finger, so a diode or a load is found by
+        # the node it touches, not by its drain label
+        "mirror3": select(devices, lambda d: d.polarity == "n" and net(d.gate) == "dio" and touching("dio")(d)),
         "error_amp": select(devices, lambda d: d.polarity == "p" and net(d.body) == "cm2" and net(d.drain) == "cmfb"),
         "node_cmfb": select(devices, touching("cmfb")),
-        "cmfb_diode": select(devices, lambda d: net(d.gate) == "cmfb" and net(d.drain) == "cmfb"),
-        "load_p": select(devices, lambda d: d.polarity == "n" and net(d.gate) == "cmfb" and net(d.drain) == "o1p"),
+        "cmfb_diode": select(devices, lambda d: net(d.gate) == "cmfb" and touching("cmfb")(d)),
+        # the copy of one input side that feeds the diode, its body on the input
+        "cmfb_copy": select(devices, lambda d: d.polarity == "p" and net(d.gate) == "vbi" and touching("cmfb")(d)),
+        "load_p": select(devices, lambda d: d.polarity == "n" and net(d.gate) == "cmfb" and touching("o1p")(d)),
+        # the replica loop's class-A sink on vbi
+        "vbi_sink": select(devices, lambda d: d.polarity == "n" and net(d.gate) == "sink_bias" and touching("vbi_drive")(d)),
         "first_p": select(devices, stages.GROUPS["first_p"]),
         "gain": select(devices, stages.GROUPS["gain"]),
         "output": select(devices, stages.GROUPS["output"]),
@@ -171,7 +177,7 @@ def conductance(values, devices):
     return sum(values[device.name][2] for device in devices)
 
 
-def level_figures(values, chosen, vout, vin, vsrc):
+def level_figures(values, chosen, vout, vin, vsrc, vbi):
     total = lambda group, key: sum(abs(values[d.name][key]) for d in chosen[group])
     gm3 = (total("output_o2p", 1) + total("output_o2m", 1)) / 2
     return model.Level(
@@ -184,6 +190,7 @@ def level_figures(values, chosen, vout, vin, vsrc):
         go3_s=conductance(values, chosen["node_out"]),
         input_current_a=(vsrc - vin) / SOURCE_OHM,
         dc_error_v=vsrc - vout,
+        vbi_v=vbi,
     )
 
 
@@ -210,6 +217,73 @@ def block_device(kind, name, path, instance, terminals):
     sizes = " ".join(f"{key}={value}" for key, value in params.items())
     drain, gate, source, body = terminals
     return f"x{kind}{name} {drain} {gate} {source} {body} {model_name} {sizes}"
+
+
+def replica_loop(env):
+    """The vbi replica loop at mid-supply: its unity-gain frequency, by voltage and current
+    injection at the strap between its driver and vbi, and the capacitance on vbi with the
+    replica's drain held, which is what the class-A sink discharges when the loop runs at its
+    limit."""
+    vdd = env.vdd
+    injection = """
+iv_vbi xbuf.vbi xbuf.xbias.vbi_drive dc 0 ac 0
+ii_vbi 0 xbuf.xbias.vbi_drive dc 0 ac 0
+"""
+    steps = """
+.control
+let strap = @r.xbuf.xbias.rstrap_vbi[resistance]
+set strap = "$&strap"
+alter @iv_vbi[acmag] = 1
+ac dec 40 1 100k
+let tv = -v(xbuf.xbias.vbi_drive)/(v(xbuf.xbias.vbi_drive) - $strap)
+set vplot = $curplot
+alter @iv_vbi[acmag] = 0
+alter @ii_vbi[acmag] = 1
+ac dec 40 1 100k
+let forward = (v(xbuf.xbias.vbi_drive) - v(xbuf.vbi))/$strap
+let ti = (1 - forward)/forward
+let tvv = {$vplot}.tv
+let gain = (tvv*ti - 1)/(tvv + ti + 2)
+let gain_re = real(gain)
+let gain_im = imag(gain)
+set wr_singlescale
+set wr_vecnames
+wrdata replica_loop.dat gain_re gain_im
+.endc
+.end
+"""
+    deck = closed_buffer(env, f"vsrc src 0 dc {vdd / 2}") + injection + steps
+    ngspice(env, "replica_loop", "* cenra model: the vbi replica loop\n" + deck)
+    freq, real, imaginary = waveform.read_columns(env.folder / "replica_loop.dat", ["frequency", "gain_re", "gain_im"])
+    magnitude = np.abs(real + 1j * imaginary)
+    if magnitude[0] < 1:
+        # a loop without gain does not hold the pair: at ff_hot vbi sits low and the pair
+        # runs on its current cap, so its current does not follow vbi
+        loop_hz = 0.0
+    else:
+        falling = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+        if falling.size == 0:
+            raise MeasurementError("the replica loop's gain does not fall through one below 100 kHz")
+        k = falling[0]
+        fraction = np.log(magnitude[k]) / np.log(magnitude[k] / magnitude[k + 1])
+        loop_hz = float(freq[k] * (freq[k + 1] / freq[k]) ** fraction)
+
+    # 1 F holds the replica's drain for ac and leaves the operating point alone
+    held = """
+chold xbuf.xbias.rep_drain 0 1
+iprobe 0 xbuf.vbi dc 0 ac 1
+.control
+ac lin 1 10k 10k
+let node_f = 1/(2*pi*1e4*mag(v(xbuf.vbi)))
+echo "node $&node_f"
+.endc
+.end
+"""
+    deck = closed_buffer(env, f"vsrc src 0 dc {vdd / 2}") + held
+    rows = tagged(ngspice(env, "vbi_node", "* cenra model: capacitance on vbi\n" + deck), "node")
+    if len(rows) != 1 or len(rows[0]) != 1:
+        raise MeasurementError("vbi capacitance not printed")
+    return loop_hz, float(rows[0][0])
 
 
 def main():
@@ -244,7 +318,7 @@ listing e > listing.txt
     steps = []
     for fraction in LEVELS:
         steps += [f"alter vsrc dc = {fraction * vdd}", "op",
-                  f'echo "level {fraction * vdd} $&v(out) $&v(in) $&v(src)"', device_lines(names)]
+                  f'echo "level {fraction * vdd} $&v(out) $&v(in) $&v(src) $&v(xbuf.vbi)"', device_lines(names)]
     nodes = sorted({n for d in representative.values() for n in (d.drain, d.gate, d.source, d.body)} - {"0"})
     steps += [f"alter vsrc dc = {vdd / 2}", "op"]
     steps += [f'echo "node {node} $&v({node})"' for node in nodes]
@@ -259,9 +333,11 @@ listing e > listing.txt
         raise MeasurementError(f"{len(level_rows)} levels and {len(device_rows)} device lines printed")
     levels, mid_values = [], None
     for number, (row, fraction) in enumerate(zip(level_rows, LEVELS)):
-        _, vout, vin, vsrc = (float(word) for word in row)
+        if len(row) != 5:
+            raise MeasurementError(f"unparsed level line: {' '.join(row)}")
+        _, vout, vin, vsrc, vbi = (float(word) for word in row)
         values = read_devices(device_rows[number * len(names):(number + 1) * len(names)])
-        levels.append(level_figures(values, chosen, vout, vin, vsrc))
+        levels.append(level_figures(values, chosen, vout, vin, vsrc, vbi))
         if fraction == 1 / 2:
             mid_values, mid = values, levels[-1]
     voltage = {words[0]: float(words[1]) for words in tagged(text, "node")}
@@ -335,11 +411,22 @@ listing e > listing.txt
     g_cmfb = conductance(mid_values, chosen["node_cmfb"]) + sum(abs(mid_values[d.name][0]) for d in chosen["cmfb_diode"])
     gm_load = sum(abs(mid_values[d.name][0]) for d in chosen["load_p"])
     cm_loop = (gm_ea / g_cmfb) * (gm_load / mid.go1_s) * model.stage_gain(mid.gm2_s, mid.go2_s)
+    # a common-mode input moves an input side by gm1; the copy and the diode, bodies on the
+    # input, move cmfb by their body transconductances over the node's conductance, and the
+    # loads take that back through their gates
+    gmb_copy = sum(abs(mid_values[d.name][1]) for group in ("cmfb_copy", "cmfb_diode") for d in chosen[group])
+    cm_residual = mid.gm1_s - gm_load * gmb_copy / g_cmfb
+
+    loop_hz, node_f = replica_loop(env)
+    pair_id = sum(abs(mid_values[d.name][3]) for d in chosen["first_p"])
+    pair_gm = sum(abs(mid_values[d.name][0]) for d in chosen["first_p"])
 
     parameters = model.Parameters(
         corner=env.corner, vdd_v=vdd, temp_c=env.temp, source_ohm=SOURCE_OHM,
         c3_f=c3, c1_f=c1,
-        cm_loop_gain=cm_loop,
+        cm_residual_s=cm_residual, cm_loop_gain=cm_loop,
+        bias_loop_hz=loop_hz, vbi_sink_a=sum(abs(mid_values[d.name][3]) for d in chosen["vbi_sink"]),
+        vbi_node_f=node_f, pair_nut_v=pair_id / pair_gm,
         tail3_s=sum(mid_values[d.name][2] for d in chosen["tail3"]),
         mirror3_s=sum(abs(mid_values[d.name][0]) for d in chosen["mirror3"]),
         current1_a=current1, current2_a=current2,
@@ -380,7 +467,7 @@ wrdata transistor_thd.dat v(out)
     post.figure("model_gain_db", min(20 * np.log10(model.open_loop_gain(level)) for level in swing))
     post.figure("model_gain_mid_db", 20 * np.log10(model.open_loop_gain(mid)))
     post.figure("model_ugf_hz", min(model.unity_gain_hz(level, parameters.c3_f, parameters.c1_f) for level in swing))
-    post.figure("model_cmrr_db", 20 * np.log10(model.cmrr(mid, parameters.cm_loop_gain, parameters.tail3_s, parameters.mirror3_s)))
+    post.figure("model_cmrr_db", 20 * np.log10(model.cmrr(mid, parameters.cm_residual_s, parameters.cm_loop_gain, parameters.tail3_s, parameters.mirror3_s)))
     post.figure("model_offset_uv", 1e6 * model.offset_sigma(parameters, mid))
     post.figure("model_noise_uvrms", 1e6 * model.integrated_noise(parameters, mid, 10, 1000))
     post.figure("transistor_noise_uvrms", 1e6 * transistor_noise)

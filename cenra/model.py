@@ -3,7 +3,8 @@
 The buffer is three gain stages closed at unity gain. Each stage is its transconductance
 over its output conductance, taken from operating points of the transistors at a few
 output levels. Distortion is the closed-loop tracking error, the output over the loop gain
-at the signal frequency, with the loop gain evaluated at the instantaneous level.
+at the signal frequency, with the loop gain evaluated at the instantaneous level and at the
+input pair's current, which the vbi replica loop holds only as fast as it can follow.
 """
 
 import json
@@ -32,6 +33,7 @@ class Level:
     go3_s: float              # conductance at out
     input_current_a: float    # drawn from the electrode at this level
     dc_error_v: float         # electrode level less the output, held at this level
+    vbi_v: float              # the pair's gate, where the replica loop holds it at this level
 
 
 @dataclass(frozen=True)
@@ -42,9 +44,14 @@ class Parameters:
     source_ohm: float         # electrode resistance in series with in
     c3_f: float               # out to o1p
     c1_f: float               # o1p to o2p, in series with the nulling resistor
+    cm_residual_s: float      # first-stage common-mode transconductance left by the cmfb copy, one side
     cm_loop_gain: float       # first-stage common-mode loop through cmfb, at DC
     tail3_s: float            # output conductance of the output stage's current cap
     mirror3_s: float          # transconductance of the output stage's nmos mirror
+    bias_loop_hz: float       # unity-gain frequency of the vbi replica loop, 0 where it has no gain
+    vbi_sink_a: float         # the class-A sink that pulls vbi down
+    vbi_node_f: float         # capacitance on vbi with the replica's drain held
+    pair_nut_v: float         # slope factor times the thermal voltage of the input pmos: id over gm
     current1_a: float         # one input side, pmos
     current2_a: float         # one gain-stage side
     offset1_a: float          # current offset sigma of the input pair, one side against the other
@@ -80,16 +87,21 @@ def loop_gain(level, c3, c1, freq):
     return dc / (1 + 1j * freq / pole)
 
 
-def cmrr(level, cm_loop_gain, tail3, mirror3):
-    """Pseudo-differential input with its common-mode loop.
+def cmrr(level, cm_residual, cm_loop_gain, tail3, mirror3):
+    """Pseudo-differential input with its common-mode copy and loop.
 
-    A common-mode input reaches o1 and o2 with the differential gain divided by one plus the
-    common-mode loop gain. The output pair turns what is left into output by its tail
-    conductance over twice its mirror's transconductance.
+    A common-mode input moves both input sides by gm1, and the cmfb copy, whose bodies are on
+    the input too, moves the loads' gates by nearly as much: what is left, cm_residual, reaches
+    o1 and o2 as the differential signal does, divided by one plus the common-mode loop gain.
+    The output pair turns what reaches o2 into output by its tail conductance over twice its
+    mirror's transconductance.
     """
+    if cm_residual == 0:
+        raise MeasurementError("the cmfb copy leaves no common-mode transconductance, so the CMRR is not finite")
+    first = (level.gm1_s / abs(cm_residual)) * (1 + cm_loop_gain)
     third = stage_gain(level.gm3_s, level.go3_s)
     output_cm = tail3 / (2 * mirror3)
-    return (1 + cm_loop_gain) * third / output_cm
+    return first * third / output_cm
 
 
 def offset_variance(stages):
@@ -155,6 +167,7 @@ class Profile:
         self._unity = CubicSpline(vout, np.log(unity))
         self._gain = CubicSpline(vout, np.log(gain))
         self._dc_error = CubicSpline(vout, [level.dc_error_v for level in levels])
+        self._vbi = CubicSpline(vout, [level.vbi_v for level in levels])
 
     def unity_hz(self, v):
         return np.exp(self._unity(v))
@@ -165,23 +178,68 @@ class Profile:
     def dc_error(self, v):
         return self._dc_error(v)
 
+    def vbi(self, v):
+        return self._vbi(v)
 
-def tracking_error(profile, vout, slope):
+
+def follow(target, step, bandwidth_hz, fall_rate, periods=3):
+    """A first-order loop of crossing bandwidth_hz following a periodic target sampled every
+    step seconds, which can fall no faster than fall_rate V/s. Returns the last period.
+
+    The replica loop drives vbi up through its pull-up and down through a fixed class-A
+    sink into the vbi node, so only the fall is limited.
+    """
+    target = np.asarray(target, dtype=float)
+    # the target is a straight line between its samples, which a first-order loop follows
+    # exactly; the fall of each step is then held to the sink's rate
+    tau = 1 / (2 * math.pi * bandwidth_hz)
+    decay = math.exp(-step / tau)
+    state = float(target[-1])
+    trace = np.empty_like(target)
+    for _ in range(periods):
+        previous = float(target[-1])
+        for index, goal in enumerate(target):
+            lag = (goal - previous) / step * tau
+            free = goal - lag + (state - previous + lag) * decay
+            state = max(free, state - fall_rate * step)
+            trace[index] = state
+            previous = goal
+    return trace
+
+
+def pair_current_ratio(parameters, profile, vout, freq):
+    """The input pair's current over its DC value along one period of the output vout.
+
+    The pair's wells are the input, and vbi holds its current only as fast as the replica
+    loop follows the level: a gate d above its DC place carries exp(-d / nUT) of the current.
+    """
+    if parameters.bias_loop_hz == 0:
+        # the loop has no gain: the pair runs on its current cap, not on vbi
+        return np.ones_like(vout)
+    step = 1 / (freq * len(vout))
+    target = profile.vbi(vout)
+    gate = follow(target, step, parameters.bias_loop_hz, parameters.vbi_sink_a / parameters.vbi_node_f)
+    return np.exp(-(gate - target) / parameters.pair_nut_v)
+
+
+def tracking_error(profile, vout, slope, current_ratio=1.0):
     """Closed-loop error in V at output level vout rising at slope V/s.
 
     The loop is an integrator of crossing fu, so the error is the output's slope over
     2 pi fu, on top of the error that the buffer holds at that level in DC (its finite gain,
-    its offset at that level and the electrode's drop of the well current).
+    its offset at that level and the electrode's drop of the well current). fu is gm1 over
+    the compensation, and gm1 scales with the pair's current, current_ratio of its DC value.
     """
-    return slope / (2 * math.pi * profile.unity_hz(vout)) + profile.dc_error(vout)
+    return slope / (2 * math.pi * profile.unity_hz(vout) * current_ratio) + profile.dc_error(vout)
 
 
-def distortion(parameters, amplitude, freq, harmonics=10, iterations=4):
+def distortion(parameters, amplitude, freq, harmonics=10, iterations=6):
     """Harmonic amplitudes (V, index 0 the mean) of the output for a sine of amplitude V peak
     at freq about mid-supply.
 
     The output is the input less the tracking error, which is evaluated at the output's own
-    level and slope, so a few fixed-point passes settle it.
+    level and slope and with the pair current that the replica loop gives along the period,
+    so a few fixed-point passes settle it.
     """
     if not (amplitude > 0 and freq > 0):
         raise MeasurementError(f"amplitude {amplitude} V and frequency {freq} Hz must be positive")
@@ -193,7 +251,8 @@ def distortion(parameters, amplitude, freq, harmonics=10, iterations=4):
     vout = vin.copy()
     for _ in range(iterations):
         slope = np.gradient(np.concatenate((vout[-2:], vout, vout[:2])), 1 / (freq * count))[2:-2]
-        vout = vin - tracking_error(profile, vout, slope)
+        ratio = pair_current_ratio(parameters, profile, vout, freq)
+        vout = vin - tracking_error(profile, vout, slope, ratio)
     spectrum = np.fft.rfft(vout) / count
     amplitudes = 2 * np.abs(spectrum[: harmonics + 1])
     amplitudes[0] = spectrum[0].real
@@ -207,7 +266,7 @@ def thd_percent(parameters, amplitude, freq, harmonics=10):
 
 # parameter file
 
-UNITS = {"_v": "V", "_c": "C", "_ohm": "ohm", "_f": "F", "_s": "S", "_a": "A",
+UNITS = {"_v": "V", "_c": "C", "_ohm": "ohm", "_f": "F", "_s": "S", "_a": "A", "_hz": "Hz",
          "_a2hz": "A^2/Hz", "_a2": "A^2"}
 
 
@@ -277,6 +336,11 @@ def read_parameters(path):
 
     values = {name: _number(name, data[name]) for name in names - {"corner", "levels"}}
     parameters = Parameters(corner=data["corner"], levels=tuple(levels), **values)
+    for name in ("vbi_sink_a", "vbi_node_f", "pair_nut_v"):
+        if not values[name] > 0:
+            raise MeasurementError(f"{path}: {name} is not positive")
+    if values["bias_loop_hz"] < 0:
+        raise MeasurementError(f"{path}: bias_loop_hz is negative")
     for level in levels:
         for name in ("gm1_s", "go1_s", "gm2_s", "go2_s", "gm3_s", "go3_s"):
             if not getattr(level, name) > 0:

@@ -20,13 +20,18 @@ Equations
    * - Unity-gain frequency
      - fu = gm1 / (2 pi (C3 + C1 / A3)), with A3 = gm3/go3
    * - CMRR
-     - (1 + Tcm) A3 / (gtail3 / (2 gmirror3)), Tcm the common-mode loop gain through ``cmfb``
+     - (gm1 / gres) (1 + Tcm) A3 / (gtail3 / (2 gmirror3)), gres the common-mode
+       transconductance that the ``cmfb`` copy leaves, Tcm the common-mode loop gain
+       through ``cmfb``
    * - Offset variance
      - the sum over stages of (sigma_Ik / (gmk times the gain before stage k))^2
    * - Input noise density
      - 2 (Sid1(f) / gm1^2 + 2 x 2qI2 / (gm2 A1)^2), Sid1 = white + flicker / f
    * - Tracking error
-     - e = (dv/dt) / (2 pi fu(v)) + edc(v)
+     - e = (dv/dt) / (2 pi fu(v) r(t)) + edc(v)
+   * - Pair current ratio
+     - r = exp(-(vbi(t) - vbi0(v)) / nUT), vbi following vbi0 through a first-order loop of
+       crossing fb that falls no faster than Isink / Cvbi
 
 The distortion is the tracking error of the closed loop. The loop is an integrator of
 crossing fu, so the error is the output's slope over 2 pi fu, on top of the error edc
@@ -36,6 +41,20 @@ level, which is where the harmonics come from: the input stage's body-effect cur
 moves gm1, and near a rail the output device leaves saturation and A3 falls, which
 raises C1/A3. The error is evaluated at the output's own level and slope by a few
 fixed-point passes, and the harmonics are read from one period.
+
+fu is gm1 over the compensation, and gm1 is the input pair's body transconductance, which
+in weak inversion scales with the pair's current. That current is held against the moving
+wells by the ``vbi`` replica loop: at each level its gate has a DC place vbi0(v), 0.34 V
+lower for each volt of output at tt. The loop follows that place as a first-order loop
+crossing at fb, and it pulls ``vbi`` down only through its class-A sink, so a falling
+``vbi`` moves no faster than the sink current over the capacitance on ``vbi``. A gate d
+above its place carries exp(-d/nUT) of the DC current. The model follows ``vbi`` over
+three periods and scales fu by that ratio at each point.
+
+The common-mode rejection starts at the input: a common-mode input moves an input side by
+gm1, and the ``cmfb`` copy (a PMOS and a diode with their bodies on the input) moves the
+loads' gates by nearly as much, so only gres = gm1 - gload (gmb,copy + gmb,diode) / g(cmfb)
+reaches o1, divided by one plus the common-mode loop gain.
 
 Parameters
 ----------
@@ -49,6 +68,10 @@ fits nothing to a transistor answer.
   out and ``cmfb``, found by net in the expanded listing, and the current drawn through
   the electrode, and the electrode level less the output (edc).
 - C3 and C1 from an ac run of the drawn MIM sizes at the corner.
+- ``vbi`` at each level, the class-A sink current on it and the input PMOS's id over gm
+  (nUT) from the same operating points; the ``vbi`` loop's unity-gain frequency from
+  voltage and current injection at its strap, and the capacitance on ``vbi`` from an ac
+  run at 10 kHz with the replica's drain held by 1 F.
 - The drain noise of one input PMOS and one input NMOS, each alone at its mid-supply
   terminal voltages, at 10 Hz and 10 kHz, split into white and 1/f parts.
 - The current spread of 32 mismatch copies of each matched device at its mid-supply
@@ -61,9 +84,9 @@ CMRR, offset and noise beside the transistors' THD and noise from the same netli
 Model against transistors
 -------------------------
 
-From ``signoff sim signoff/cenra.toml model --corner tt`` on 2026-12-24 (extracted
-core, bias schematic). The transistor gain, crossing, CMRR and offset are from the
-``openloop`` bench of the whole run on the same sources.
+From ``signoff sim signoff/cenra.toml model --corner tt --samples 0 --out build/m1`` on
+2026-12-24 (extracted core, bias schematic). The transistor gain, crossing, CMRR and
+offset are from the ``openloop`` bench of the whole run on the same sources.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +104,7 @@ core, bias schematic). The transistor gain, crossing, CMRR and offset are from t
      - 2958 Hz
      - 2367 Hz
    * - CMRR at vdd/2
-     - 35.5 dB
+     - 55.4 dB
      - 69.8 dB
    * - Offset sigma
      - 2132 uV
@@ -90,45 +113,61 @@ core, bias schematic). The transistor gain, crossing, CMRR and offset are from t
      - 32.3 uVrms
      - 32.8 uVrms
    * - THD, 200 mV peak-to-peak at 100 Hz
-     - 0.223 %
+     - 0.553 %
      - 0.877 %
 
-The THD differs by 11.9 dB, over the 3 dB of the ``model_thd`` row. Two forms of the DC
-term were run:
+The parameters of the replica loop in that run: fb 345.5 Hz, a sink of 99 pA, 8.14 pF on
+``vbi`` and nUT 39.1 mV. The THD differs by 4.0 dB, over the 3 dB of the ``model_thd``
+row. Three forms of the distortion were run, each with every parameter from the block
+simulations and none set from a THD figure:
 
 .. list-table::
    :header-rows: 1
 
-   * - DC term of the tracking error
+   * - Distortion term
      - Model THD
      - Apart
-   * - 1. (v - vdd/2) / A(v) plus the electrode drop of the well current
+   * - 1. DC term (v - vdd/2) / A(v) plus the electrode drop of the well current
      - 0.521 %
      - 4.51 dB
-   * - 2. edc(v), read from the operating points (kept)
+   * - 2. DC term edc(v), read from the operating points
      - 0.223 %
      - 11.9 dB
+   * - 3. Try 2 with the pair current that the ``vbi`` loop gives (kept)
+     - 0.553 %
+     - 4.0 dB
 
 The first form puts 2 mV of error at 5vdd/6, where the ``function`` bench and the
 operating points hold under 0.7 mV, so it was replaced by the second although the first
 lands closer. Its closer figure came from a wrong DC error.
 
-The loop gain at 100 Hz is not what is missing. An ac run of the ``openloop`` circuit
-at tt gives 35.5, 43.6, 43.2, 39.2, 33.6 and 22.7 at 50, 100, 150, 200, 225 and 250 mV,
-and the model 40.4, 47.1, 46.7, 43.0, 38.9 and 24.9, 8 to 16 % higher. The model's
-unity-gain frequency is 25 to 33 % high because the transistors roll off faster above
-300 Hz. A transient of the ``thd`` circuit with every inner node written shows where the
-distortion comes from: the electrode node is clean (second harmonic 0.044 mV), while the
-common-mode nodes carry large harmonics (``vbi`` 8.8 mV, ``cmfb`` 5.1 mV, ``cm2``
-3.5 mV of second harmonic), because the input common mode is the signal itself. The
-``vbi`` loop holds the pair current against the moving wells with a crossing near
-345 Hz, so at 100 Hz ``vbi`` swings 19.4 mV, and each millivolt on it moves the current
-of both sides by about 0.18 nA (6 nA over n UT). The ``cmfb`` loop cancels most of that common-mode
-current, and what is left reaches o1m and o1p through different impedances, because C3
-sits on o1p alone, so it appears as a differential error. The model's distortion is
-differential only. Its CMRR expression, which would carry that
-path, takes the output pair's current cap as a tail, but at tt the cap works in triode,
-and the expression is 34 dB short at vdd/2. Both stay in ``signoff/pending``.
+Between the second and the third, the cause was found in a transient of the ``thd``
+circuit at tt with every node written. The loop gain at 100 Hz was not it: an ac run of
+the ``openloop`` circuit gives 35.5, 43.6, 43.2, 39.2, 33.6 and 22.7 at 50, 100, 150, 200,
+225 and 250 mV, the model 40.4, 47.1, 46.7, 43.0, 38.9 and 24.9, and the second form
+evaluated with the transistors' own loop gain at 100 Hz gives 0.281 %. Nor is it the
+small-signal common-mode path: the same ac run with the common-mode input on both inputs
+and on the replica's well refers 0.003 to 0.6 % of the common-mode input to the
+differential input at DC from vdd/6 to 5vdd/6, which edc(v) already holds, and adds 0.03
+to 0.06 % in quadrature at 100 Hz. These ac runs and the transient were copies of the
+``openloop`` and ``thd`` decks on the ``model`` bench's netlist, run at tt on 2026-12-24
+and not kept in the project. What the transient shows is the ``vbi`` replica loop: at 100 Hz it leaves about 9 mV of the
+34 mV that ``vbi`` must move, which is a quarter of the pair current; the replica's drain
+then leaves its regulation (40 to 180 mV against 144 mV), the loop amplifier's output
+sits at the rail for half of each period, and the return gives a 5 mV step in the output
+near 110 mV on the falling side. The third form carries the lag and the sink's limit. It
+does not carry the amplifier's own saturation and return, which the transistors show as
+the step and as harmonics up to the fifth (0.58, 0.49, 0.32 and 0.12 mV from the second
+to the fifth, where the model gives mostly the second and third), and that is the 4.0 dB
+left. The circuit tries on the loop are in the design failure note on the replica loop's
+lag. The row stays in ``signoff/pending`` with its best figure, 4.0 dB.
+
+The model's unity-gain frequency is 25 to 33 % high because the transistors roll off
+faster above 300 Hz. Its CMRR is 14 dB short of the transistors': the copy's cancellation
+is taken from small-signal figures at one operating point, and gres, the difference of two
+figures near 96 nS, is 22 nS; a few nS of error in either moves the CMRR by several dB,
+and the expression takes the output pair's current cap, which works in triode, as a tail.
+The CMRR has no limit of its own and is reported.
 
 Planted fault
 -------------

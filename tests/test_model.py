@@ -2,6 +2,7 @@ import json
 import math
 from dataclasses import replace
 
+import numpy as np
 import pytest
 
 from cenra import MeasurementError
@@ -13,14 +14,16 @@ VDD = 0.3
 
 def level(vout, **changes):
     values = dict(vout_v=vout, gm1_s=100e-9, go1_s=1e-9, gm2_s=200e-9, go2_s=10e-9,
-                  gm3_s=2e-6, go3_s=0.5e-6, input_current_a=0.0, dc_error_v=0.0)
+                  gm3_s=2e-6, go3_s=0.5e-6, input_current_a=0.0, dc_error_v=0.0,
+                  vbi_v=0.2)
     values.update(changes)
     return Level(**values)
 
 
 def parameters(levels=None, **changes):
     values = dict(corner="tt", vdd_v=VDD, temp_c=27.0, source_ohm=100e3, c3_f=3e-12, c1_f=1e-12,
-                  cm_loop_gain=99.0, tail3_s=1e-9, mirror3_s=4e-6, current1_a=5e-9,
+                  cm_residual_s=10e-9, cm_loop_gain=99.0, tail3_s=1e-9, mirror3_s=4e-6,
+                  bias_loop_hz=300.0, vbi_sink_a=0.1e-9, vbi_node_f=5e-12, pair_nut_v=0.034, current1_a=5e-9,
                   current2_a=20e-9, offset1_a=0.1e-9, offset2_a=1e-9, offset3_a=10e-9,
                   noise_white_a2hz=1e-27, noise_flicker_a2=1e-25,
                   levels=tuple(levels or [level(v) for v in (0.05, 0.1, 0.15, 0.2, 0.25)]))
@@ -39,8 +42,18 @@ def test_unity_gain_frequency():
 
 
 def test_cmrr():
-    # (1 + 99) x 4 over 1 nS / (2 x 4 uS), so 100 x 4 x 8000 = 3.2e6
-    assert model.cmrr(level(0.15), 99.0, 1e-9, 4e-6) == pytest.approx(3.2e6)
+    # the copy leaves 10 nS of the input's 100 nS: 10 x (1 + 99) at o1, then a third stage of
+    # 4 over 1 nS / (2 x 4 uS), so 10 x 100 x 4 x 8000 = 3.2e7
+    assert model.cmrr(level(0.15), 10e-9, 99.0, 1e-9, 4e-6) == pytest.approx(3.2e7)
+
+
+def test_cmrr_residual_of_either_sign():
+    assert model.cmrr(level(0.15), -10e-9, 99.0, 1e-9, 4e-6) == pytest.approx(3.2e7)
+
+
+def test_cmrr_without_residual_fails():
+    with pytest.raises(MeasurementError):
+        model.cmrr(level(0.15), 0.0, 99.0, 1e-9, 4e-6)
 
 
 def test_offset_variance():
@@ -103,6 +116,51 @@ def test_crossing_falling_near_a_rail_gives_second_harmonic():
     levels = [level(v, gm3_s=2e-6 if v < 0.2 else 0.5e-6) for v in (0.05, 0.1, 0.15, 0.2, 0.25)]
     amplitudes = model.distortion(parameters(levels), 0.1, 100)
     assert amplitudes[2] > 1e-5
+
+
+def test_follow_lags_a_slow_sine_as_a_first_order_loop():
+    # a small sine at a tenth of the crossing lags by f/fb over sqrt(1 + (f/fb)^2) of itself
+    count, freq, bandwidth = 640, 30.0, 300.0
+    target = 1e-3 * np.sin(2 * math.pi * np.arange(count) / count)
+    trace = model.follow(target, 1 / (freq * count), bandwidth, fall_rate=1e9)
+    ratio = freq / bandwidth
+    assert np.max(np.abs(trace - target)) == pytest.approx(1e-3 * ratio / math.sqrt(1 + ratio ** 2), rel=0.02)
+
+
+def test_follow_falls_at_its_sink_rate_and_rises_freely():
+    count, freq = 1000, 10.0
+    step = 1 / (freq * count)
+    # a square target of 10 mV: down for the first half, up for the second
+    target = np.where(np.arange(count) < count // 2, -5e-3, 5e-3)
+    trace = model.follow(target, step, 1000.0, fall_rate=2.0)
+    # 10 mV at 2 V/s takes 5 ms, half of the 50 ms half-period
+    falling = np.diff(trace[: count // 4])
+    assert np.min(falling) == pytest.approx(-2.0 * step, rel=1e-6)
+    assert trace[count // 2 - 1] == pytest.approx(-5e-3, abs=1e-6)
+    # the rise is the loop's own: within a few time constants of 0.16 ms
+    assert trace[count // 2 + 20] == pytest.approx(5e-3, abs=1e-6)
+
+
+def test_slow_replica_loop_adds_distortion():
+    # vbi falls 0.34 V for each volt of output, as the body effect asks
+    levels = [level(v, vbi_v=0.25 - 0.34 * (v - 0.05)) for v in (0.05, 0.1, 0.15, 0.2, 0.25)]
+    fast = parameters(levels, bias_loop_hz=1e6, vbi_sink_a=1e-6)
+    slow = parameters(levels, bias_loop_hz=100.0)
+    assert model.thd_percent(fast, 0.1, 100) < 1e-3
+    assert model.thd_percent(slow, 0.1, 100) > 0.1
+
+
+def test_replica_loop_without_gain_leaves_the_pair_current():
+    # at ff_hot the pair runs on its current cap: no loop, so vbi's place does not matter
+    levels = [level(v, vbi_v=0.25 - 0.34 * (v - 0.05)) for v in (0.05, 0.1, 0.15, 0.2, 0.25)]
+    assert model.thd_percent(parameters(levels, bias_loop_hz=0.0), 0.1, 100) < 1e-3
+
+
+def test_negative_loop_crossing_rejected(tmp_path):
+    path = tmp_path / "parameters.json"
+    model.write_parameters(parameters(bias_loop_hz=-1.0), path)
+    with pytest.raises(MeasurementError):
+        model.read_parameters(path)
 
 
 def test_parameter_file_round_trip(tmp_path):
