@@ -160,6 +160,8 @@ def selections(devices):
         # the copy of one input side that feeds the diode, its body on the input
         "cmfb_copy": select(devices, lambda d: d.polarity == "p" and net(d.gate) == "vbi" and touching("cmfb")(d)),
         "load_p": select(devices, lambda d: d.polarity == "n" and net(d.gate) == "cmfb" and touching("o1p")(d)),
+        # the input pair's current cap, on the shared tail
+        "pair_cap": select(devices, lambda d: d.polarity == "p" and net(d.gate) == "vbg" and touching("xin_tail")(d)),
         # the replica loop's class-A sink on vbi
         "vbi_sink": select(devices, lambda d: d.polarity == "n" and net(d.gate) == "sink_bias" and touching("vbi_drive")(d)),
         "first_p": select(devices, stages.GROUPS["first_p"]),
@@ -418,15 +420,21 @@ listing e > listing.txt
     cm_residual = mid.gm1_s - gm_load * gmb_copy / g_cmfb
 
     loop_hz, node_f = replica_loop(env)
+    # the pair's current against its gate: id over gm, and the shared tail feeds back as a
+    # source resistance, two sides on the cap's output conductance
     pair_id = sum(abs(mid_values[d.name][3]) for d in chosen["first_p"])
     pair_gm = sum(abs(mid_values[d.name][0]) for d in chosen["first_p"])
+    pair_source = sum(abs(mid_values[d.name][0]) + abs(mid_values[d.name][1]) + mid_values[d.name][2]
+                      for d in chosen["first_p"])
+    tail = conductance(mid_values, chosen["pair_cap"])
+    pair_nut = pair_id / pair_gm * (1 + 2 * pair_source / tail)
 
     parameters = model.Parameters(
         corner=env.corner, vdd_v=vdd, temp_c=env.temp, source_ohm=SOURCE_OHM,
         c3_f=c3, c1_f=c1,
         cm_residual_s=cm_residual, cm_loop_gain=cm_loop,
         bias_loop_hz=loop_hz, vbi_sink_a=sum(abs(mid_values[d.name][3]) for d in chosen["vbi_sink"]),
-        vbi_node_f=node_f, pair_nut_v=pair_id / pair_gm,
+        vbi_node_f=node_f, pair_nut_v=pair_nut,
         tail3_s=sum(mid_values[d.name][2] for d in chosen["tail3"]),
         mirror3_s=sum(abs(mid_values[d.name][0]) for d in chosen["mirror3"]),
         current1_a=current1, current2_a=current2,

@@ -51,7 +51,7 @@ class Parameters:
     bias_loop_hz: float       # unity-gain frequency of the vbi replica loop, 0 where it has no gain
     vbi_sink_a: float         # the class-A sink that pulls vbi down
     vbi_node_f: float         # capacitance on vbi with the replica's drain held
-    pair_nut_v: float         # slope factor times the thermal voltage of the input pmos: id over gm
+    pair_nut_v: float         # gate voltage for e-fold of the pair current, its tail's feedback included
     current1_a: float         # one input side, pmos
     current2_a: float         # one gain-stage side
     offset1_a: float          # current offset sigma of the input pair, one side against the other
@@ -249,10 +249,17 @@ def distortion(parameters, amplitude, freq, harmonics=10, iterations=6):
     phase = 2 * math.pi * np.arange(count) / count
     vin = middle + amplitude * np.sin(phase)
     vout = vin.copy()
-    for _ in range(iterations):
-        slope = np.gradient(np.concatenate((vout[-2:], vout, vout[:2])), 1 / (freq * count))[2:-2]
-        ratio = pair_current_ratio(parameters, profile, vout, freq)
-        vout = vin - tracking_error(profile, vout, slope, ratio)
+    with np.errstate(all="ignore"):
+        for _ in range(iterations):
+            slope = np.gradient(np.concatenate((vout[-2:], vout, vout[:2])), 1 / (freq * count))[2:-2]
+            ratio = pair_current_ratio(parameters, profile, vout, freq)
+            previous, vout = vout, vin - tracking_error(profile, vout, slope, ratio)
+    # a last pass that still moves the output by a hundredth of the amplitude has not
+    # settled: the error is then no longer small beside the signal, and the model says nothing
+    change = np.max(np.abs(vout - previous))
+    if not (np.all(np.isfinite(vout)) and change <= 0.01 * amplitude):
+        raise MeasurementError(f"the model does not settle at {amplitude * 1e3:.1f} mV and {freq:g} Hz: "
+                               "its tracking error is not small beside the signal")
     spectrum = np.fft.rfft(vout) / count
     amplitudes = 2 * np.abs(spectrum[: harmonics + 1])
     amplitudes[0] = spectrum[0].real

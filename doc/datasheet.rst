@@ -165,7 +165,7 @@ and 5vdd/6.
      - reported
    * - Model THD against transistors
      - within 3 dB at tt
-     - 11.9 dB (2)
+     - 8.8 dB (2)
      -
      -
      - missed
@@ -178,8 +178,9 @@ and 5vdd/6.
 
 (1) ``signoff sim signoff/cenra.toml power --corner ss_cold`` on the same sources,
 since the whole run takes the power bench at tt and ff_hot only.
-(2) ``signoff sim signoff/cenra.toml model --corner tt``: the model gives 0.223 % and
-the transistors 0.877 %. The model and its comparison are in the model notes.
+(2) ``signoff sim signoff/cenra.toml model --corner tt``: the model gives 0.317 % and
+the transistors 0.877 %; four tries are recorded. The model and its comparison are in
+the model notes.
 
 At ff_hot the tracking error and the THD are raised by the extraction's junction
 areas, which put the whole diffusion of a net on one device in the input p-well.

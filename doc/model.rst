@@ -30,8 +30,8 @@ Equations
    * - Tracking error
      - e = (dv/dt) / (2 pi fu(v) r(t)) + edc(v)
    * - Pair current ratio
-     - r = exp(-(vbi(t) - vbi0(v)) / nUT), vbi following vbi0 through a first-order loop of
-       crossing fb that falls no faster than Isink / Cvbi
+     - r = exp(-(vbi(t) - vbi0(v)) / nUTt), vbi following vbi0 through a first-order loop of
+       crossing fb that falls no faster than Isink / Cvbi, nUTt = (id / gm)(1 + 2 gms / gtail)
 
 The distortion is the tracking error of the closed loop. The loop is an integrator of
 crossing fu, so the error is the output's slope over 2 pi fu, on top of the error edc
@@ -48,7 +48,10 @@ wells by the ``vbi`` replica loop: at each level its gate has a DC place vbi0(v)
 lower for each volt of output at tt. The loop follows that place as a first-order loop
 crossing at fb, and it pulls ``vbi`` down only through its class-A sink, so a falling
 ``vbi`` moves no faster than the sink current over the capacitance on ``vbi``. A gate d
-above its place carries exp(-d/nUT) of the DC current. The model follows ``vbi`` over
+above its place carries exp(-d/nUTt) of the DC current: nUT is the pair's id over gm,
+and the two sides share a tail on the current cap, whose output conductance gtail feeds
+a change of current back as a source voltage, which the factor (1 + 2 gms/gtail) carries
+(gms the source transconductance of one side). The model follows ``vbi`` over
 three periods and scales fu by that ratio at each point.
 
 The common-mode rejection starts at the input: a common-mode input moves an input side by
@@ -68,8 +71,9 @@ fits nothing to a transistor answer.
   out and ``cmfb``, found by net in the expanded listing, and the current drawn through
   the electrode, and the electrode level less the output (edc).
 - C3 and C1 from an ac run of the drawn MIM sizes at the corner.
-- ``vbi`` at each level, the class-A sink current on it and the input PMOS's id over gm
-  (nUT) from the same operating points; the ``vbi`` loop's unity-gain frequency from
+- ``vbi`` at each level, the class-A sink current on it, the input PMOS's id, gm and
+  source transconductance and the current cap's output conductance from the same
+  operating points; the ``vbi`` loop's unity-gain frequency from
   voltage and current injection at its strap, and the capacitance on ``vbi`` from an ac
   run at 10 kHz with the replica's drain held by 1 F.
 - The drain noise of one input PMOS and one input NMOS, each alone at its mid-supply
@@ -84,8 +88,8 @@ CMRR, offset and noise beside the transistors' THD and noise from the same netli
 Model against transistors
 -------------------------
 
-From ``signoff sim signoff/cenra.toml model --corner tt --samples 0 --out build/m1`` on
-2026-12-24 (extracted core, bias schematic). The transistor gain, crossing, CMRR and
+From ``signoff sim signoff/cenra.toml model --corner tt --samples 0 --out build/m3_tt``
+on 2026-12-24 (extracted core, bias schematic). The transistor gain, crossing, CMRR and
 offset are from the ``openloop`` bench of the whole run on the same sources.
 
 .. list-table::
@@ -113,13 +117,13 @@ offset are from the ``openloop`` bench of the whole run on the same sources.
      - 32.3 uVrms
      - 32.8 uVrms
    * - THD, 200 mV peak-to-peak at 100 Hz
-     - 0.553 %
+     - 0.317 %
      - 0.877 %
 
-The parameters of the replica loop in that run: fb 345.5 Hz, a sink of 99 pA, 8.14 pF on
-``vbi`` and nUT 39.1 mV. The THD differs by 4.0 dB, over the 3 dB of the ``model_thd``
-row. Three forms of the distortion were run, each with every parameter from the block
-simulations and none set from a THD figure:
+The parameters of the replica loop in that run: fb 345.4 Hz, a sink of 99 pA, 8.14 pF on
+``vbi``, id/gm 39.1 mV and nUTt 80.5 mV. The THD differs by 8.8 dB, over the 3 dB of the
+``model_thd`` row. Four forms of the distortion were run, each with every parameter from
+the block simulations and none set from a THD figure:
 
 .. list-table::
    :header-rows: 1
@@ -133,9 +137,12 @@ simulations and none set from a THD figure:
    * - 2. DC term edc(v), read from the operating points
      - 0.223 %
      - 11.9 dB
-   * - 3. Try 2 with the pair current that the ``vbi`` loop gives (kept)
+   * - 3. Try 2 with the pair current that the ``vbi`` loop gives, e-folding every id/gm
      - 0.553 %
      - 4.0 dB
+   * - 4. Try 3 with the tail's feedback on the pair current (kept)
+     - 0.317 %
+     - 8.8 dB
 
 The first form puts 2 mV of error at 5vdd/6, where the ``function`` bench and the
 operating points hold under 0.7 mV, so it was replaced by the second although the first
@@ -155,12 +162,23 @@ and not kept in the project. What the transient shows is the ``vbi`` replica loo
 34 mV that ``vbi`` must move, which is a quarter of the pair current; the replica's drain
 then leaves its regulation (40 to 180 mV against 144 mV), the loop amplifier's output
 sits at the rail for half of each period, and the return gives a 5 mV step in the output
-near 110 mV on the falling side. The third form carries the lag and the sink's limit. It
-does not carry the amplifier's own saturation and return, which the transistors show as
-the step and as harmonics up to the fifth (0.58, 0.49, 0.32 and 0.12 mV from the second
-to the fifth, where the model gives mostly the second and third), and that is the 4.0 dB
-left. The circuit tries on the loop are in the design failure note on the replica loop's
-lag. The row stays in ``signoff/pending`` with its best figure, 4.0 dB.
+near 110 mV on the falling side. The third form carries the lag and the sink's limit,
+with the pair current e-folding every id/gm of gate voltage, and lands 4.0 dB apart
+(``--out build/m1``). That takes the pair as fed from an ideal source, while its current
+cap has an output conductance of the order of the pair's own source transconductance, so
+a change of the two sides' current moves their common source against it. The fourth form
+carries that, and halves the current's response to the lag, so it lands further apart:
+like the first form, the third's closer figure came from a term that the operating point
+contradicts, and the fourth is kept. Neither carries the loop amplifier's own saturation
+and return, which the transistors show as the step and as harmonics up to the fifth
+(0.58, 0.49, 0.32 and 0.12 mV from the second to the fifth, where the model gives mostly
+the second and third). At ss_cold the fourth form does not settle at two-thirds
+of the supply peak-to-peak, since it lets ``vbi`` fall only at 2.4 V/s (a 19 pA sink on 7.8 pF) while
+the transistors give 1.24 %: the fall limit takes the replica's drain as held, while in
+the transistors it falls with ``vbi`` and pulls it down through the loop's 4 pF Miller
+capacitor. The circuit tries on the loop are in the design failure note on the replica
+loop's lag. The row stays in ``signoff/pending`` with the kept figure, 8.8 dB, and the
+third form's 4.0 dB beside it.
 
 The model's unity-gain frequency is 25 to 33 % high because the transistors roll off
 faster above 300 Hz. Its CMRR is 14 dB short of the transistors': the copy's cancellation

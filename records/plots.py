@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from cenra import model, waveform
+from cenra import MeasurementError, model, waveform
 from records.runs import RecordError, simulate, thd_by_amplitude
 
 BUILD = ROOT / "build" / "datasheet"
@@ -67,7 +67,15 @@ def thd_plot(spec, parameters):
     if len(points) != len(AMPLITUDES):
         sys.exit(f"{len(points)} transistor THD points, not {len(AMPLITUDES)}")
     amplitudes = np.linspace(0.01, 0.12, 23)
-    curve = [model.thd_percent(parameters, amplitude, 100) for amplitude in amplitudes]
+    curve = []
+    for amplitude in amplitudes:
+        try:
+            curve.append(model.thd_percent(parameters, amplitude, 100))
+        except MeasurementError:
+            # where the model does not settle it gives no figure, and the curve has a gap
+            curve.append(np.nan)
+    if np.all(np.isnan(curve)):
+        sys.exit("the model settles at no amplitude")
     _, axes = plt.subplots(figsize=SIZE)
     axes.semilogy(2e3 * amplitudes, curve, label="model")
     axes.semilogy([2e3 * a for a, _ in points], [t for _, t in points], "o", label="transistors, extracted")

@@ -209,3 +209,10 @@ def test_output_that_stops_following_is_rejected():
     levels = [level(v) for v in (0.05, 0.1, 0.15, 0.2)] + [level(0.19)]
     with pytest.raises(MeasurementError):
         model.distortion(parameters(levels), 0.1, 100)
+
+
+def test_model_that_does_not_settle_gives_no_figure():
+    # a crossing of 20 Hz cannot follow 200 mV peak-to-peak at 1 kHz: the error is the signal
+    levels = [level(v, gm1_s=0.5e-9) for v in (0.05, 0.1, 0.15, 0.2, 0.25)]
+    with pytest.raises(MeasurementError):
+        model.thd_percent(parameters(levels), 0.1, 1000)

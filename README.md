@@ -62,7 +62,7 @@ Where three values are given they are at `in` = vdd/6, vdd/2, 5vdd/6.
 | Power-down current (stretch) | ≤ 1 nA | 6.3 nA (printed) | | 275 nA | missed |
 | Output park error | | -7.6 mV | -34.5 mV | -4.6 mV | |
 | Output ripple, sampling switch open | ≤ 1000 µV | 260 µV | 9.9 µV | 6.6 µV | met (project row) |
-| Model THD against the transistors | within 3 dB at tt | 11.9 dB | | | missed (model 0.223 %, transistors 0.877 %) |
+| Model THD against the transistors | within 3 dB at tt | 8.8 dB | | | missed (model 0.317 %, transistors 0.877 %; four tries) |
 | Model unity-gain frequency (project row) | ≥ 2 kHz at tt | 2958 Hz (model) | | | met |
 | CMRR (reported) | | 69.8 dB | 53.3 dB | 32.7 dB | |
 | Offset sigma, 30 seeds (reported) | | 2.20 mV | | | |
@@ -78,10 +78,10 @@ areas: the extraction gives the whole diffusion of a net to one of its devices, 
 a dummy in the input p-well, and rerunning the same decks with each device at its own
 areas gives 2.23 mV and 0.55 % (`signoff/pending`, row on extracted junction areas).
 The rows still open, with their reasons, best figures and attempts, are in
-`signoff/pending`, together with the parts that are not built yet: the model's long
-sweeps, the second circuit fault and the datasheet. The error and noise model and its
-comparison with the transistors (THD 11.9 dB apart at tt, over the 3 dB of the
-`model_thd` row) are in `doc/model.rst`. The drawn core alone is judged by
+`signoff/pending`. The error and noise model and its comparison with the transistors
+(THD 8.8 dB apart at tt, over the 3 dB of the `model_thd` row, with four tries) are in
+`doc/model.rst`, its sweeps in `doc/sweeps.rst`, and the datasheet in
+`doc/datasheet.rst`. The drawn core alone is judged by
 `signoff run signoff/cenra_ota.toml` (DRC, LVS, the planted layout fault, and the
 phase margin of the unity-gain loop on the extracted core, 77473 µm²).
 
