@@ -203,8 +203,8 @@ took in the same run.
 .. figure:: plots/thd.png
 
    THD at 100 Hz against amplitude: the model, and the transistors (``thd`` bench
-   with its amplitude set). From 100 mV peak-to-peak up the model is 3 to 4.3 times
-   low, and below 50 mV it is high, as the model notes explain.
+   with its amplitude set). From 100 mV peak-to-peak up the model is about 2.5 to 2.8
+   times low, and at 25 and 50 mV about 1.3 times high, as the model notes explain.
 
 .. figure:: plots/noise.png
 
