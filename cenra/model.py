@@ -211,7 +211,8 @@ def pair_current_ratio(parameters, profile, vout, freq):
     """The input pair's current over its DC value along one period of the output vout.
 
     The pair's wells are the input, and vbi holds its current only as fast as the replica
-    loop follows the level: a gate d above its DC place carries exp(-d / nUT) of the current.
+    loop follows the level: a gate d above its DC place carries exp(-d / pair_nut_v) of the
+    current, pair_nut_v being id over gm with the current cap's feedback on the shared tail.
     """
     if parameters.bias_loop_hz == 0:
         # the loop has no gain: the pair runs on its current cap, not on vbi
