@@ -7,26 +7,18 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cenra import MeasurementError, post, waveform
+from cenra.loop import downward_crossings
 
 
 def margin(freq, gain):
     """Low-frequency gain in dB, and the unity-gain frequency and phase margin of the worst
     downward crossing, or None for both when the gain never reaches one."""
-    magnitude = 20 * np.log10(np.abs(gain))
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    worst = None
-    for index in range(1, len(freq)):
-        if magnitude[index - 1] > 0 >= magnitude[index]:
-            fraction = magnitude[index - 1] / (magnitude[index - 1] - magnitude[index])
-            ugf = freq[index - 1] * (freq[index] / freq[index - 1]) ** fraction
-            crossing = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-            # phase wrapped into (-360, 0], so a crossing past -180 reads as a negative margin
-            pm = 180 + crossing - 360 * np.ceil(crossing / 360)
-            if worst is None or pm < worst[1]:
-                worst = (ugf, pm)
-    if worst is None:
-        return magnitude[0], None, None
-    return magnitude[0], worst[0], worst[1]
+    crossings = downward_crossings(freq, gain)
+    low_db = 20 * np.log10(np.abs(gain[0]))
+    if not crossings:
+        return low_db, None, None
+    ugf, pm = min(crossings, key=lambda crossing: crossing[1])
+    return low_db, ugf, pm
 
 
 def main():

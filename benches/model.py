@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np
 
 from cenra import MeasurementError, model, noise, post, stages, thd, waveform
+from cenra.loop import downward_crossings
 from cenra.stages import net
 
 SPICEINIT = """set num_threads=1
@@ -257,18 +258,16 @@ wrdata replica_loop.dat gain_re gain_im
     deck = closed_buffer(env, f"vsrc src 0 dc {vdd / 2}") + injection + steps
     ngspice(env, "replica_loop", "* cenra model: the vbi replica loop\n" + deck)
     freq, real, imaginary = waveform.read_columns(env.folder / "replica_loop.dat", ["frequency", "gain_re", "gain_im"])
-    magnitude = np.abs(real + 1j * imaginary)
-    if magnitude[0] < 1:
+    gain = real + 1j * imaginary
+    crossings = downward_crossings(freq, gain)
+    if abs(gain[0]) < 1:
         # a loop without gain does not hold the pair: at ff_hot vbi sits low and the pair
         # runs on its current cap, so its current does not follow vbi
         loop_hz = 0.0
+    elif not crossings:
+        raise MeasurementError("the replica loop's gain does not fall through one below 100 kHz")
     else:
-        falling = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-        if falling.size == 0:
-            raise MeasurementError("the replica loop's gain does not fall through one below 100 kHz")
-        k = falling[0]
-        fraction = np.log(magnitude[k]) / np.log(magnitude[k] / magnitude[k + 1])
-        loop_hz = float(freq[k] * (freq[k + 1] / freq[k]) ** fraction)
+        loop_hz = float(crossings[0][0])
 
     # 1 F holds the replica's drain for ac and leaves the operating point alone
     held = """

@@ -204,7 +204,8 @@ took in the same run.
 
    THD at 100 Hz against amplitude: the model, and the transistors (``thd`` bench
    with its amplitude set). From 100 mV peak-to-peak up the model is about 2.5 to 2.8
-   times low, and at 25 and 50 mV about 1.3 times high, as the model notes explain.
+   times low, which the model notes trace to the bias loop's amplifier, and at 25 and
+   50 mV about 1.3 times high, which they do not explain.
 
 .. figure:: plots/noise.png
 

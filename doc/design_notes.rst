@@ -261,7 +261,7 @@ input pair at 1.5 times its first share (the ``vbi`` replica sunk by a copy of
 current cap at ss_cold. The three tries are in the design failure note on distortion
 at tt and ss_cold; ss_cold and ff_hot stay in ``signoff/pending``.
 
-Most of the figure at tt comes from a second cause, found with the error model: the
+Most of the figure at tt comes from a second cause, found while comparing the error model with the transistors: the
 ``vbi`` replica loop crosses near 350 Hz, so at 100 Hz it lags the moving wells by about
 9 mV, the pair runs a quarter below its current on the rising side, and the loop's
 amplifier sits at its rail for half of each period. Giving the loop more current to pull

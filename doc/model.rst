@@ -39,8 +39,10 @@ that the buffer holds at that level in DC (its finite gain, its offset at that l
 the electrode's drop of the input well current). fu and edc change with the output
 level, which is where the harmonics come from: the input stage's body-effect curvature
 moves gm1, and near a rail the output device leaves saturation and A3 falls, which
-raises C1/A3. The error is evaluated at the output's own level and slope by a few
-fixed-point passes, and the harmonics are read from one period.
+raises C1/A3. The error is evaluated at the output's own level and slope by six
+fixed-point passes, and the harmonics are read from one period. Where the last pass still
+moves the output by more than a hundredth of the amplitude, the error is no longer small
+beside the signal, the passes have not settled, and the model gives no figure.
 
 fu is gm1 over the compensation, and gm1 is the input pair's body transconductance, which
 in weak inversion scales with the pair's current. That current is held against the moving

@@ -13,8 +13,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from cenra import MeasurementError, model, waveform
-from records.runs import RecordError, simulate, thd_by_amplitude
+from cenra import model, waveform
+from records.runs import RecordError, settled_thd, simulate, thd_by_amplitude
 
 BUILD = ROOT / "build" / "datasheet"
 PLOTS = ROOT / "doc" / "plots"
@@ -67,13 +67,9 @@ def thd_plot(spec, parameters):
     if len(points) != len(AMPLITUDES):
         sys.exit(f"{len(points)} transistor THD points, not {len(AMPLITUDES)}")
     amplitudes = np.linspace(0.01, 0.12, 23)
-    curve = []
-    for amplitude in amplitudes:
-        try:
-            curve.append(model.thd_percent(parameters, amplitude, 100))
-        except MeasurementError:
-            # where the model does not settle it gives no figure, and the curve has a gap
-            curve.append(np.nan)
+    # where the model does not settle it gives no figure, and the curve has a gap
+    curve = [settled_thd(parameters, amplitude, 100) for amplitude in amplitudes]
+    curve = [np.nan if value is None else value for value in curve]
     if np.all(np.isnan(curve)):
         sys.exit("the model settles at no amplitude")
     _, axes = plt.subplots(figsize=SIZE)

@@ -1,9 +1,9 @@
-"""`signoff sim` runs for the records and the datasheet's curves."""
+"""`signoff sim` runs for the records and the datasheet's curves, and what they read from them."""
 import re
 import subprocess
 from pathlib import Path
 
-from cenra import thd, waveform
+from cenra import MeasurementError, model, thd, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -35,3 +35,11 @@ def thd_by_amplitude(spec, freq=100, start=0.02, periods=4):
         time, value = waveform.read_columns(record, ["time", "v(out)"])
         points[float(match.group(1))] = thd.thd_percent(time, value, freq, start, periods)
     return points
+
+
+def settled_thd(parameters, amplitude, freq):
+    """The model's THD in %, or None where its fixed-point passes do not settle."""
+    try:
+        return model.thd_percent(parameters, amplitude, freq)
+    except MeasurementError:
+        return None

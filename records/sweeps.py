@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from cenra import MeasurementError, model
-from records.runs import simulate, thd_by_amplitude
+from cenra import model
+from records.runs import settled_thd, simulate, thd_by_amplitude
 
 BUILD = ROOT / "build" / "records" / "sweeps"
 CONFIG = "signoff/cenra.toml"
@@ -48,14 +48,6 @@ def transistor_thd(corner, vdd):
     return amplitudes, thd_by_amplitude(spec)
 
 
-def model_thd(parameters, amplitude, freq):
-    """The model's THD in %, or None where the model does not settle."""
-    try:
-        return model.thd_percent(parameters, amplitude, freq)
-    except MeasurementError:
-        return None
-
-
 def percent(value):
     return "not settled" if value is None else f"{value:.3f} %"
 
@@ -69,7 +61,7 @@ def dynamic_range(parameters, middle):
     widest = max(SWINGS) * parameters.vdd_v / 2
     passing = None
     for amplitude in np.linspace(0.005, widest, 60):
-        value = model_thd(parameters, amplitude, 100)
+        value = settled_thd(parameters, amplitude, 100)
         if value is None or value > 1.0:
             break
         passing = amplitude
@@ -117,9 +109,9 @@ def main():
         rows = []
         for swing in SWINGS:
             amplitude = swing * vdd / 2
-            rows.append([f"{2e3 * amplitude:.0f} mV", percent(model_thd(parameters, amplitude, 100))])
+            rows.append([f"{2e3 * amplitude:.0f} mV", percent(settled_thd(parameters, amplitude, 100))])
         text += ["THD at 100 Hz against amplitude (model):", "", table(["Peak-to-peak", "THD"], rows)]
-        rows = [[f"{freq} Hz", percent(model_thd(parameters, vdd / 3, freq))] for freq in FREQUENCIES]
+        rows = [[f"{freq} Hz", percent(settled_thd(parameters, vdd / 3, freq))] for freq in FREQUENCIES]
         text += ["THD at two-thirds of the supply peak-to-peak against frequency (model):", "",
                  table(["Frequency", "THD"], rows)]
         span, noise = dynamic_range(parameters, middle)
@@ -131,7 +123,7 @@ def main():
         amplitudes, points = checks[corner]
         rows = []
         for amplitude in amplitudes:
-            predicted = model_thd(parameters, amplitude, 100)
+            predicted = settled_thd(parameters, amplitude, 100)
             measured = points.get(amplitude)
             if measured is None or predicted is None:
                 shown = "no value" if measured is None else f"{measured:.3f} %"

@@ -133,7 +133,7 @@ def test_follow_falls_at_its_sink_rate_and_rises_freely():
     # a square target of 10 mV: down for the first half, up for the second
     target = np.where(np.arange(count) < count // 2, -5e-3, 5e-3)
     trace = model.follow(target, step, 1000.0, fall_rate=2.0)
-    # 10 mV at 2 V/s takes 5 ms, half of the 50 ms half-period
+    # 10 mV at 2 V/s takes 5 ms, a tenth of the 50 ms half-period
     falling = np.diff(trace[: count // 4])
     assert np.min(falling) == pytest.approx(-2.0 * step, rel=1e-6)
     assert trace[count // 2 - 1] == pytest.approx(-5e-3, abs=1e-6)
@@ -212,7 +212,7 @@ def test_output_that_stops_following_is_rejected():
 
 
 def test_model_that_does_not_settle_gives_no_figure():
-    # a crossing of 20 Hz cannot follow 200 mV peak-to-peak at 1 kHz: the error is the signal
+    # a crossing near 25 Hz cannot follow 200 mV peak-to-peak at 1 kHz: the error is the signal
     levels = [level(v, gm1_s=0.5e-9) for v in (0.05, 0.1, 0.15, 0.2, 0.25)]
     with pytest.raises(MeasurementError):
         model.thd_percent(parameters(levels), 0.1, 1000)

@@ -3,8 +3,7 @@ The vbi replica loop lags the signal
 
 The ``vbi`` replica loop holds the input pair's current while the pair's wells, which
 are the input, move with the signal: for each volt of output its gate must fall about
-0.34 V at tt. The loop crosses at 345 Hz (the ``model`` bench; 372 Hz in the ``bias``
-bench, which feeds the generator from its own supply source), so at 100 Hz it leaves about 9 mV of the
+0.34 V at tt. The loop crosses at 345 Hz (``model`` and ``bias`` benches), so at 100 Hz it leaves about 9 mV of the
 34 mV that ``vbi`` must move at 200 mV peak-to-peak, and the pair runs a quarter below
 its current on the rising side of each period. The replica's drain, the loop's
 high-gain node, then leaves its regulation (40 to 180 mV against 144 mV), the loop
@@ -19,7 +18,8 @@ netlist and not kept.
 Tries, each a change to the bias generator's schematic, run with ``signoff sim
 signoff/cenra.toml thd --corner tt --samples 0`` and ``signoff sim signoff/cenra.toml
 bias --corner tt --samples 0`` on patched copies, 2026-12-24 (extracted core). The
-phase margin is that of the ``vbi`` loop, 60.9 deg before any change:
+phase margin is that of the ``vbi`` loop, 61.6 deg before any change (``signoff sim
+signoff/cenra.toml bias --corner tt --samples 0`` on the sources as committed):
 
 .. list-table:: THD at tt and the vbi loop's margin
    :header-rows: 1
@@ -29,7 +29,7 @@ phase margin is that of the ``vbi`` loop, 60.9 deg before any change:
      - vbi loop
    * - None
      - 0.88 %
-     - 60.9 deg at 372 Hz
+     - 61.6 deg at 345 Hz
    * - Class-A sink 4 times (w=8) and 8 times (w=16)
      - not run
      - -59.4 deg at 2264 Hz; -92.6 deg at 3409 Hz
