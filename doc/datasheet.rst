@@ -51,7 +51,8 @@ Operating conditions
    * - Source
      - 100 kOhm electrode
    * - Load
-     - 20 pF, or the converter's wiring alone while its switch is open
+     - 20 pF. With the converter's wiring alone while its switch is open (0.5 pF),
+       the buffer oscillates near 27 kHz at tt
 
 The corners are tt (process tt, 0.30 V, 27 C), ss_cold (ss, 0.27 V, 0 C, high
 passives) and ff_hot (ff, 0.33 V, 70 C, low passives).
@@ -145,12 +146,12 @@ and 5vdd/6.
      - 0.31 nA (1)
      - 275 nA
      - missed
-   * - Output ripple, switch open
-     - at most 1000 uV
-     - 260 uV
-     - 9.9 uV
-     - 6.6 uV
-     - met
+   * - Output with the switch open, 0.5 pF, 2.1 to 2.4 ms after a 10 mV step
+     - at most 1000 uV peak-to-peak
+     - 16844 uV (3)
+     - 0.36 uV (3)
+     - 0.12 uV (3)
+     - missed at tt: the buffer oscillates with the wiring alone
    * - CMRR
      -
      - 69.8 dB
@@ -181,6 +182,8 @@ since the whole run takes the power bench at tt and ff_hot only.
 (2) ``signoff sim signoff/cenra.toml model --corner tt``: the model gives 0.317 % and
 the transistors 0.877 %; four tries are recorded. The model and its comparison are in
 the model notes.
+(3) ``signoff sim signoff/cenra.toml sampling --corner tt`` and ``--corner
+ss_cold,ff_hot`` on the same sources, with the switch left open after 1.5 ms.
 
 At ff_hot the tracking error and the THD are raised by the extraction's junction
 areas, which put the whole diffusion of a net on one device in the input p-well.

@@ -244,8 +244,10 @@ Compensation
 ------------
 
 C3 is 3.0 pF from out to o1p. C1 and C2 are 1.3 pF from o1 to o2, each in series with
-5.5 Mohm of ``res_xhigh_po``, whose zero holds the margin at ff_hot and keeps the
-output pole pair in the left half-plane with the converter's switch open. ngspice
+5.5 Mohm of ``res_xhigh_po``, whose zero holds the margin at ff_hot. With the
+converter's switch open, and only 0.5 pF of wiring on ``out``, the output pole pair
+has no damping left at tt and the buffer oscillates near 27 kHz (row
+sampling_ripple, in ``signoff/pending``). ngspice
 gives that resistor no noise, so the ``noise`` bench leaves it out; its noise reaches
 the input well below the integrated figure.
 

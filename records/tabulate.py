@@ -28,16 +28,22 @@ CROSSINGS = [
     ("sf_high_hot", "sf, 0.33 V, 70 C"),
     ("fs_low_cold", "fs, 0.27 V, 0 C"),
     ("fs_high_hot", "fs, 0.33 V, 70 C"),
+    ("tt_high", "tt, 0.33 V, 27 C"),
+    ("ff_high_cold", "ff, 0.33 V, 0 C"),
 ]
 
-# the shortest bench of each block
+# the shortest bench of each block, at every crossing unless a list is given
 CROSSING_BENCHES = [
-    ("bias", "cenra_bias"),
-    ("openloop", "cenra_ota stages and compensation"),
-    ("cmfb", "cenra_ota common-mode loop"),
-    ("wake", "cenra_power_down"),
-    ("function", "cenra_buffer"),
+    ("bias", "cenra_bias", None),
+    ("openloop", "cenra_ota stages and compensation", None),
+    ("cmfb", "cenra_ota common-mode loop", None),
+    ("wake", "cenra_power_down", None),
+    ("function", "cenra_buffer", None),
+    # the light load, at the cold and high-supply crossings
+    ("sampling", "cenra_buffer with the wiring alone", {"tt_cold", "tt_high", "ss_high_cold", "ff_high_cold"}),
 ]
+# the two crossings added for the sampling bench carry no other bench
+EVERY_BENCH = {corner for corner, _ in CROSSINGS} - {"tt_high", "ff_high_cold"}
 
 MISMATCH = [
     ("bias", "ss_cold,ff_hot"),
@@ -84,6 +90,9 @@ def crossings():
         "",
         "Each block's shortest bench was run once, outside CI, at the crossings that the",
         "supply, temperature and passive ranges allow and at the kit's sf and fs corners.",
+        "The ``sampling`` bench, with the converter's wiring alone on the output, runs only at",
+        "tt 0 C, at tt 0.33 V, and at ss and ff with 0.33 V and 0 C, the cold and high-supply",
+        "crossings where the output pole pair is least damped.",
         "Every figure is from the extracted core and the bias generator's schematic, as printed",
         "by ``signoff sim``, and each status is its verdict against the specification's limit",
         "at that crossing alone.",
@@ -96,12 +105,15 @@ def crossings():
         out = ROOT / "build" / "records" / "crossings" / corner / bench
         return simulate("records/crossings.toml", [bench], corner, 0, out)[1]
 
-    runs = [(corner, bench) for corner, _ in CROSSINGS for bench, _ in CROSSING_BENCHES]
+    runs = [(corner, bench) for corner, _ in CROSSINGS for bench, _, where in CROSSING_BENCHES
+            if corner in (where or EVERY_BENCH)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         outputs = dict(zip(runs, pool.map(crossing, runs)))
     for corner, label in CROSSINGS:
         table = []
-        for bench, block in CROSSING_BENCHES:
+        for bench, block, _ in CROSSING_BENCHES:
+            if (corner, bench) not in outputs:
+                continue
             stdout = outputs[(corner, bench)]
             for row in rows(stdout):
                 table.append((block, row["row"], f"{row['value']} {row['unit']}", row["limit"], row["status"]))

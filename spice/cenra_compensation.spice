@@ -8,8 +8,7 @@ xc1 o1p z1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xc2 o1m z2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * 5.5 Mohm at tt in series with c1 and c2: the zero it places below the output pole
-* holds the phase margin at ff_hot, and without it the pair moves into the right
-* half-plane when the load falls to wiring (the converter's switch open)
+* holds the phase margin at ff_hot
 * the block has no vss, so the poly's few fF to substrate are tied to o2
 xrz1 z1 o2p o2p sky130_fd_pr__res_xhigh_po w=0.35 l=750
 xrz2 z2 o2m o2m sky130_fd_pr__res_xhigh_po w=0.35 l=750

@@ -61,7 +61,7 @@ Where three values are given they are at `in` = vdd/6, vdd/2, 5vdd/6.
 | Power at 0.3 V, 27 C | ≤ 140 nW | 78.1 nW | | 171.9 nW (printed) | met |
 | Power-down current (stretch) | ≤ 1 nA | 6.3 nA (printed) | | 275 nA | missed |
 | Output park error | | -7.6 mV | -34.5 mV | -4.6 mV | |
-| Output ripple, sampling switch open | ≤ 1000 µV | 260 µV | 9.9 µV | 6.6 µV | met (project row) |
+| Output with the sampling switch open, 10 mV step | ≤ 1000 µV | 16844 µV | 0.36 µV | 0.12 µV | missed at tt: oscillates with the wiring alone (project row) |
 | Model THD against the transistors | within 3 dB at tt | 8.8 dB | | | missed (model 0.317 %, transistors 0.877 %; four tries) |
 | Model unity-gain frequency (project row) | ≥ 2 kHz at tt | 2958 Hz (model) | | | met |
 | CMRR (reported) | | 69.8 dB | 53.3 dB | 32.7 dB | |
