@@ -51,8 +51,7 @@ Operating conditions
    * - Source
      - 100 kOhm electrode
    * - Load
-     - 20 pF. With the converter's wiring alone while its switch is open (0.5 pF),
-       the buffer oscillates near 27 kHz at tt
+     - 20 pF, or the converter's wiring alone while its switch is open, down to 0 pF
 
 The corners are tt (process tt, 0.30 V, 27 C), ss_cold (ss, 0.27 V, 0 C, high
 passives) and ff_hot (ff, 0.33 V, 70 C, low passives).
@@ -61,7 +60,7 @@ Results
 -------
 
 Every transistor figure is from the extracted core (capacitance only) and the bias
-generator's schematic, from ``signoff run signoff/cenra.toml`` on 2026-12-24, unless
+generator's schematic, from ``signoff run signoff/cenra.toml`` on 2026-12-25, unless
 another run is named. Where three values are given they are at ``in`` = vdd/6, vdd/2
 and 5vdd/6.
 
@@ -76,8 +75,8 @@ and 5vdd/6.
      - Status
    * - Tracking error
      - at most 2000 uV
-     - 642 uV
-     - 1021 uV
+     - 640 uV
+     - 874 uV
      - 12800 uV
      - missed at ff_hot
    * - Open-loop gain
@@ -88,21 +87,21 @@ and 5vdd/6.
      - missed
    * - Unity-gain frequency, 20 pF
      - at least 2 kHz
-     - 3.08, 3.58, 2.37 kHz
-     - 2.84, 2.61, 1.82 kHz
-     - 6.55, 7.78, 4.21 kHz
+     - 3.04, 3.52, 2.36 kHz
+     - 2.59, 2.41, 1.74 kHz
+     - 6.37, 7.44, 4.18 kHz
      - missed at ss_cold, 5vdd/6
    * - Phase margin
      - at least 45 deg
-     - 68, 69, 78 deg
-     - 74, 65, 69 deg
-     - 58, 60, 72 deg
+     - 64, 63, 75 deg
+     - 68, 57, 63 deg
+     - 53, 52, 69 deg
      - met
    * - Phase margin, common-mode loop
      - at least 45 deg
-     - 48, 46, 48 deg
-     - 82, 67, 71 deg
-     - 55, 45.2, 58 deg
+     - 50, 48, 50 deg
+     - 83, 68, 72 deg
+     - 56, 54, 58 deg
      - met
    * - Phase margin, bias loops, 2 pF on ``iref``
      - at least 45 deg
@@ -113,13 +112,13 @@ and 5vdd/6.
    * - Start-up, error 5 ms after the supply ramp
      - at most 2000 uV
      - 16 uV
-     - 126 uV
+     - 124 uV
      - 843 uV
      - met
    * - THD, 200 mV peak-to-peak at 100 Hz
      - at most 1 %
-     - 0.88 %
-     - 1.24 %
+     - 0.87 %
+     - 1.25 %
      - 2.74 %
      - missed at ss_cold and ff_hot
    * - Input noise, 10 Hz to 1 kHz
@@ -130,13 +129,13 @@ and 5vdd/6.
      - met
    * - Wake-up to within 1 mV
      - at most 1000 us
-     - 586 us
-     - 1672 us
-     - 62 us
+     - 609 us
+     - 1693 us
+     - 74 us
      - missed at ss_cold
    * - Power
      - at most 140 nW at tt
-     - 78.1 nW
+     - 78.2 nW
      - 37.2 nW (1)
      - 171.9 nW
      - met
@@ -148,10 +147,10 @@ and 5vdd/6.
      - missed
    * - Output with the switch open, 0.5 pF, 2.1 to 2.4 ms after a 10 mV step
      - at most 1000 uV peak-to-peak
-     - 16844 uV (3)
-     - 0.36 uV (3)
-     - 0.12 uV (3)
-     - missed at tt: the buffer oscillates with the wiring alone
+     - 0.28 uV
+     - 0.16 uV
+     - 0.06 uV
+     - met
    * - CMRR
      -
      - 69.8 dB
@@ -160,13 +159,13 @@ and 5vdd/6.
      - reported
    * - Offset sigma, 30 seeds
      -
-     - 2.20 mV
+     - 2.22 mV
      -
      -
      - reported
    * - Model THD against transistors
      - within 3 dB at tt
-     - 8.8 dB (2)
+     - 9.1 dB (2)
      -
      -
      - missed
@@ -179,21 +178,29 @@ and 5vdd/6.
 
 (1) ``signoff sim signoff/cenra.toml power --corner ss_cold`` on the same sources,
 since the whole run takes the power bench at tt and ff_hot only.
-(2) ``signoff sim signoff/cenra.toml model --corner tt``: the model gives 0.317 % and
-the transistors 0.877 %; four tries are recorded. The model and its comparison are in
+(2) The ``model`` bench of the same run: the model gives 0.303 % and
+the transistors 0.868 %; four tries are recorded. The model and its comparison are in
 the model notes.
-(3) ``signoff sim signoff/cenra.toml sampling --corner tt`` and ``--corner
-ss_cold,ff_hot`` on the same sources, with the switch left open after 1.5 ms.
 
 At ff_hot the tracking error and the THD are raised by the extraction's junction
 areas, which put the whole diffusion of a net on one device in the input p-well.
-With each device at its own areas the same decks give 2.23 mV and 0.55 %. Every
-unmet row, with its analysis and the tries made, is listed in ``signoff/pending``.
+With each device at its own areas the same decks gave 2.23 mV and 0.55 %, in a run
+made before the output's damping branch was added, which left both figures as
+extracted unchanged. Every unmet row, with its analysis and the tries made, is listed
+in ``signoff/pending``.
+
+While the converter's switch is open only its wiring loads ``out``. A 1.4 Mohm
+resistor and 7.5 pF in series from ``out`` to vss, inside the output stage, damp the
+output pole pair there, and the row on the output with the switch open (0.5 pF of
+wiring, a 10 mV input step, 0.5 us steps) is met at the three corners. Kicked the
+same way with 0 and 0.5 pF on ``out`` at the three input levels, the buffer settled at
+every tt, ss and ff corner and crossing of the supply, temperature and passive ranges;
+those runs are described in the design failure note on the light load.
 
 Curves
 ------
 
-The curves are drawn by ``records/plots.py`` (``make plots``, run on 2026-12-24) from
+The curves are drawn by ``records/plots.py`` (``make plots``, run on 2026-12-25) from
 ``signoff sim`` runs of the benches at tt on the extracted core and the bias
 generator's schematic. The model's curves use the parameters that the ``model`` bench
 took in the same run.
@@ -206,9 +213,9 @@ took in the same run.
 .. figure:: plots/thd.png
 
    THD at 100 Hz against amplitude: the model, and the transistors (``thd`` bench
-   with its amplitude set). From 100 mV peak-to-peak up the model is about 2.5 to 2.8
-   times low, which the model notes trace to the bias loop's amplifier, and at 25 and
-   50 mV about 1.3 times high, which they do not explain.
+   with its amplitude set). From 100 mV peak-to-peak up the model is 2.5 to 3.0 times
+   low, which the model notes trace to the bias loop's amplifier, and at 25 and 50 mV
+   1.5 and 1.3 times high, which they do not explain.
 
 .. figure:: plots/noise.png
 
@@ -228,7 +235,7 @@ took in the same run.
 Layout
 ------
 
-The core is 358 by 216 um, drawn by ``layout/cenra_ota.py``; the plot is from
+The core is 355 by 257 um, drawn by ``layout/cenra_ota.py``; the plot is from
 ``layout/plot.py``.
 
 .. image:: layout.png

@@ -4,7 +4,7 @@ Design notes
 Cenra is a body-driven three-stage OTA closed at unity gain, biased in weak inversion
 from the 10 nA reference. The core is drawn, and its capacitance-only extraction stands
 in every bench. Figures marked extracted come from ``signoff run signoff/cenra.toml`` on
-2026-12-24 unless another run is named; figures marked schematic name their run.
+2026-12-25 unless another run is named; figures marked schematic name their run.
 
 Operating point
 ---------------
@@ -26,26 +26,26 @@ devices that meet each stage's nets, so that they can be read on the extraction.
      - ff_hot
    * - Input pair, a side
      - 5 nA
-     - 5.93 nA
-     - 4.66 nA
+     - 5.92 nA
+     - 4.58 nA
      - 14.1 nA
    * - Gain stage, both sides
      - 20 nA
-     - 38.9 nA
-     - 38.9 nA
+     - 38.8 nA
+     - 38.8 nA
      - 41.9 nA
    * - Output stage, both branches
      - 200 nA
      - 160 nA
-     - 92.5 nA
+     - 90.3 nA
      - 358 nA
    * - Bias generator from vdd, ``iref`` included
      - 25 nA
-     - 18.0 nA
+     - 17.9 nA
      - 15.2 nA
      - 50.8 nA
 
-Power at tt is 78.1 nW (extracted). At ff_hot it is 171.9 nW, above twice tt,
+Power at tt is 78.2 nW (extracted). At ff_hot it is 171.9 nW, above twice tt,
 because the input pair runs on its current cap and the bias generator draws three
 times its tt current; that case is in ``signoff/pending``.
 
@@ -244,12 +244,19 @@ Compensation
 ------------
 
 C3 is 3.0 pF from out to o1p. C1 and C2 are 1.3 pF from o1 to o2, each in series with
-5.5 Mohm of ``res_xhigh_po``, whose zero holds the margin at ff_hot. With the
-converter's switch open, and only 0.5 pF of wiring on ``out``, the output pole pair
-has no damping left at tt and the buffer oscillates near 27 kHz (row
-sampling_ripple, in ``signoff/pending``). ngspice
-gives that resistor no noise, so the ``noise`` bench leaves it out; its noise reaches
-the input well below the integrated figure.
+5.5 Mohm of ``res_xhigh_po``, whose zero holds the margin at ff_hot.
+
+With the converter's switch open only its wiring loads ``out``, and the output pole
+pair then rings at 20 to 30 kHz. Its damping comes from an RC branch in the output
+stage, 1.4 Mohm of ``res_xhigh_po`` in series with 7.5 pF of MIM from ``out`` to vss.
+At the ring the resistor is the larger part of the branch and loads ``out`` with
+about 0.6 uS, at the 2 to 8 kHz crossing the 20 pF load is the smaller impedance, and
+at dc the branch carries nothing. The ``sampling`` row holds it, and the design
+failure note on the light load has the measurements and the other tries. ngspice
+gives those resistors no noise, so the ``noise`` bench leaves them out. The nulling
+resistors' noise reaches the input well below the integrated figure, and from 10 Hz to
+1 kHz the branch's 7.5 pF passes less than 10 fA per root hertz of the damping
+resistor's noise into ``out``.
 
 Distortion
 ----------
@@ -280,11 +287,11 @@ stage returns to vss, so that in power-down its own mirror sinks what its PMOS l
 and the park driver corrects only the difference. o1 is clamped and o2p, o2m and
 ``cm2`` are held at ``vref`` through transmission gates released by ``ready``.
 ``cmfb`` is left free, so its capacitance keeps its running level: at release it sits
-18 mV from its settled level at tt, -44 mV at ss_cold and 236 mV at ff_hot
+16 mV from its settled level at tt, -47 mV at ss_cold and 235 mV at ff_hot
 (``wake``, extracted), and the wake-up is met at tt and ff_hot with it. Isolating
 ``cmfb`` was not built. The output is parked by a symmetric pair of diode-connected
-PMOS switched in by ``pd``: the park error is -7.8 mV at tt and -4.6 mV at ff_hot
-(extracted) and -32.4 mV at ss_cold (``signoff sim signoff/cenra.toml power --corner
+PMOS switched in by ``pd``: the park error is -7.6 mV at tt and -4.6 mV at ff_hot
+(extracted) and -39.0 mV at ss_cold (``signoff sim signoff/cenra.toml power --corner
 ss_cold``, extracted), where it is still drifting after 10 ms.
 
 The power-down current at ff_hot is 275 nA (extracted), almost all of it the output
@@ -307,4 +314,4 @@ Drawn core
 ``layout/cenra_ota.py`` draws the core from its netlist: devices of one kind and body
 in a row inside their own well, rows facing shared routing channels, the input pairs
 as ABBA rows with a dummy at each end, MIM capacitors, tap rings, and labels on every
-port, every driven well and every net that a bench probes. The cell is 358 um by 216 um.
+port, every driven well and every net that a bench probes. The cell is 355 um by 257 um.

@@ -66,10 +66,15 @@ covers it.
        (0.5 pF): the buffer oscillates by 230 mV between samples while every bench
        with 20 pF still passes
      - serious
-     - 1.4 Mohm kit poly resistors (about 1/gm2 at tt) in series with C1 and C2, and
-       the phase margin taken at the worst unity crossing
+     - kit poly resistors in series with C1 and C2 (5.5 Mohm today), and the phase
+       margin taken at the worst unity crossing
      - ``sampling`` (20 pF behind a clocked kit switch, 0.5 pF of wiring) and its row
        sampling_ripple; ``pm_last`` printed by ``openloop`` and ``cmfb``
+   * - Wiring alone on ``out``: 27 kHz oscillation at tt and cold or high-supply
+       crossings, which a coarse early reading hid
+     - serious
+     - 1.4 Mohm and 7.5 pF from ``out`` to vss
+     - ``sampling``, switch left open, input step; crossings record
 
 Review of the bias change
 -------------------------

@@ -90,9 +90,9 @@ CMRR, offset and noise beside the transistors' THD and noise from the same netli
 Model against transistors
 -------------------------
 
-From ``signoff sim signoff/cenra.toml model --corner tt --samples 0 --out build/m3_tt``
-on 2026-12-24 (extracted core, bias schematic). The transistor gain, crossing, CMRR and
-offset are from the ``openloop`` bench of the whole run on the same sources.
+From the ``model`` bench of ``signoff run signoff/cenra.toml`` on 2026-12-25 (extracted
+core, bias schematic). The transistor gain, crossing, CMRR and offset are from the
+``openloop`` bench of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -108,24 +108,26 @@ offset are from the ``openloop`` bench of the whole run on the same sources.
      - 55.9 dB
    * - Unity-gain frequency, worst
      - 2958 Hz
-     - 2367 Hz
+     - 2358 Hz
    * - CMRR at vdd/2
      - 55.4 dB
      - 69.8 dB
    * - Offset sigma
      - 2132 uV
-     - 2198 uV (30 samples)
+     - 2215 uV (30 samples)
    * - Input noise, 10 Hz to 1 kHz
      - 32.3 uVrms
      - 32.8 uVrms
    * - THD, 200 mV peak-to-peak at 100 Hz
-     - 0.317 %
-     - 0.877 %
+     - 0.303 %
+     - 0.868 %
 
-The parameters of the replica loop in that run: fb 345.4 Hz, a sink of 99 pA, 8.14 pF on
-``vbi``, id/gm 39.1 mV and nUTt 80.5 mV. The THD differs by 8.8 dB, over the 3 dB of the
-``model_thd`` row. Four forms of the distortion were run, each with every parameter from
-the block simulations and none set from a THD figure:
+The parameters of the replica loop in that run: fb 345.4 Hz, a sink of 99 pA, 7.82 pF on
+``vbi`` and nUTt 80.5 mV. The THD differs by 9.1 dB, over the 3 dB of the ``model_thd``
+row. Four forms of the distortion were run, each with every parameter from the block
+simulations and none set from a THD figure. The first three ran on the core before the
+output's damping branch was added, where the kept fourth gave 0.317 % against 0.877 %
+(8.8 dB):
 
 .. list-table::
    :header-rows: 1
@@ -143,8 +145,8 @@ the block simulations and none set from a THD figure:
      - 0.553 %
      - 4.0 dB
    * - 4. Try 3 with the tail's feedback on the pair current (kept)
-     - 0.317 %
-     - 8.8 dB
+     - 0.303 %
+     - 9.1 dB
 
 The first form puts 2 mV of error at 5vdd/6, where the ``function`` bench and the
 operating points hold under 0.7 mV, so it was replaced by the second although the first
@@ -176,10 +178,10 @@ and return, which the transistors show as the step and as harmonics up to the fi
 (0.58, 0.49, 0.32 and 0.12 mV from the second to the fifth, where the model gives mostly
 the second and third). At ss_cold the fourth form does not settle at two-thirds
 of the supply peak-to-peak, since it lets ``vbi`` fall only at 2.4 V/s (a 19 pA sink on 7.8 pF) while
-the transistors give 1.24 %: the fall limit takes the replica's drain as held, while in
+the transistors give 1.25 %: the fall limit takes the replica's drain as held, while in
 the transistors it falls with ``vbi`` and pulls it down through the loop's 4 pF Miller
 capacitor. The circuit tries on the loop are in the design failure note on the replica
-loop's lag. The row stays in ``signoff/pending`` with the kept figure, 8.8 dB, and the
+loop's lag. The row stays in ``signoff/pending`` with the kept figure, 9.1 dB, and the
 third form's 4.0 dB beside it.
 
 The model's unity-gain frequency is 25 to 33 % high because the transistors roll off

@@ -14,7 +14,7 @@ power-down pin.
    ┌──► inm ─►   ▲ cmfb                   │ cm2                           │
    │         error amplifier ◄────────────┘ against vref                  │
    └──────────────────────────────────────────────────────────────────────┘
-     C1 (o1p–o2p), C2 (o1m–o2m) each with 5.5 MΩ in series; C3 (out–o1p)
+     C1 (o1p–o2p), C2 (o1m–o2m) each with 5.5 MΩ in series; C3 (out–o1p); 1.4 MΩ and 7.5 pF out–vss
  pd ──► NMOS footer, o1 clamps and o2p/o2m/cm2 holds released by ready, output park
 ```
 
@@ -26,6 +26,8 @@ every corner. The input PMOS take their gate bias from a regulated replica whose
 sits on the output, so the first-stage current holds at any input level. The gain stage is
 gate-driven with PMOS source loads and a pseudoresistor local common-mode loop; the
 output stage converts to single-ended through body-driven PMOS and an NMOS mirror.
+A 1.4 MΩ resistor and 7.5 pF in series from `out` to vss damp the output pole pair, so
+the buffer stays still with only the converter's wiring on `out` while its switch is open.
 
 ## Pins
 
@@ -42,31 +44,31 @@ output stage converts to single-ended through body-driven PMOS and an NMOS mirro
 The core (`cenra_ota`) is drawn by `layout/cenra_ota.py`, passes DRC and LVS, and its
 capacitance-only extraction stands in every bench; the bias generator is a schematic.
 Every figure below is from that extracted core, from `signoff run signoff/cenra.toml`
-on 2026-12-24 on this commit's sources, unless another run is named. tt is process tt,
+on 2026-12-25 on this commit's sources, unless another run is named. tt is process tt,
 0.30 V, 27 C; ss_cold is process ss, 0.27 V, 0 C; ff_hot is process ff, 0.33 V, 70 C.
 Where three values are given they are at `in` = vdd/6, vdd/2, 5vdd/6.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Tracking error of the closed buffer | ≤ 2000 µV | 642 µV | 1021 µV | 12800 µV | missed at ff_hot |
+| Tracking error of the closed buffer | ≤ 2000 µV | 640 µV | 874 µV | 12800 µV | missed at ff_hot |
 | Open-loop DC gain | ≥ 66 dB | 46.2, 55.9, 35.6 dB | 34.6, 51.1, 30.4 dB | 39.4, 51.4, 31.5 dB | missed |
-| Unity-gain frequency, 20 pF | ≥ 2 kHz | 3.08, 3.58, 2.37 kHz | 2.84, 2.61, 1.82 kHz | 6.55, 7.78, 4.21 kHz | missed at ss_cold, 5vdd/6 |
-| Phase margin | ≥ 45° | 68, 69, 78° | 74, 65, 69° | 58, 60, 72° | met |
-| Phase margin, common-mode loop | ≥ 45° | 48, 46, 48° | 82, 67, 71° | 55, 45.2, 58° | met |
+| Unity-gain frequency, 20 pF | ≥ 2 kHz | 3.04, 3.52, 2.36 kHz | 2.59, 2.41, 1.74 kHz | 6.37, 7.44, 4.18 kHz | missed at ss_cold, 5vdd/6 |
+| Phase margin | ≥ 45° | 64, 63, 75° | 68, 57, 63° | 53, 52, 69° | met |
+| Phase margin, common-mode loop | ≥ 45° | 50, 48, 50° | 83, 68, 72° | 56, 54, 58° | met |
 | Phase margin, bias loops, 2 pF on `iref` | ≥ 45° | 51.7° | 80.4° | 82.2° | met |
-| Start-up, tracking error 5 ms after the ramp | ≤ 2000 µV | 16 µV | 126 µV | 843 µV | met |
-| THD, 200 mV p-p at 100 Hz | ≤ 1 % | 0.88 % | 1.24 % | 2.74 % | missed at ss_cold and ff_hot |
+| Start-up, tracking error 5 ms after the ramp | ≤ 2000 µV | 16 µV | 124 µV | 843 µV | met |
+| THD, 200 mV p-p at 100 Hz | ≤ 1 % | 0.87 % | 1.25 % | 2.74 % | missed at ss_cold and ff_hot |
 | Input noise, 10 Hz to 1 kHz | ≤ 400 µVrms | 33 µVrms | 34 µVrms | 26 µVrms | met |
-| Wake-up to 1 mV | ≤ 1000 µs | 586 µs | 1672 µs | 62 µs | missed at ss_cold |
-| Power at 0.3 V, 27 C | ≤ 140 nW | 78.1 nW | | 171.9 nW (printed) | met |
+| Wake-up to 1 mV | ≤ 1000 µs | 609 µs | 1693 µs | 74 µs | missed at ss_cold |
+| Power at 0.3 V, 27 C | ≤ 140 nW | 78.2 nW | | 171.9 nW (printed) | met |
 | Power-down current (stretch) | ≤ 1 nA | 6.3 nA (printed) | | 275 nA | missed |
-| Output park error | | -7.6 mV | -34.5 mV | -4.6 mV | |
-| Output with the sampling switch open, 10 mV step | ≤ 1000 µV | 16844 µV | 0.36 µV | 0.12 µV | missed at tt: oscillates with the wiring alone (project row) |
-| Model THD against the transistors | within 3 dB at tt | 8.8 dB | | | missed (model 0.317 %, transistors 0.877 %; four tries) |
+| Output park error | | -7.6 mV | -39.0 mV | -4.6 mV | |
+| Output with the sampling switch open, 10 mV step | ≤ 1000 µV | 0.28 µV | 0.16 µV | 0.06 µV | met (project row) |
+| Model THD against the transistors | within 3 dB at tt | 9.1 dB | | | missed (model 0.303 %, transistors 0.868 %; four tries) |
 | Model unity-gain frequency (project row) | ≥ 2 kHz at tt | 2958 Hz (model) | | | met |
 | CMRR (reported) | | 69.8 dB | 53.3 dB | 32.7 dB | |
-| Offset sigma, 30 seeds (reported) | | 2.20 mV | | | |
-| CMRR mean, 30 seeds (reported) | | 70.0 dB | | | |
+| Offset sigma, 30 seeds (reported) | | 2.22 mV | | | |
+| CMRR mean, 30 seeds (reported) | | 65.6 dB | | | |
 
 The park error at ss_cold is from `signoff sim signoff/cenra.toml power --corner
 ss_cold` on the same sources, since the whole run takes the power bench at tt and
@@ -79,11 +81,11 @@ a dummy in the input p-well, and rerunning the same decks with each device at it
 areas gives 2.23 mV and 0.55 % (`signoff/pending`, row on extracted junction areas).
 The rows still open, with their reasons, best figures and attempts, are in
 `signoff/pending`. The error and noise model and its comparison with the transistors
-(THD 8.8 dB apart at tt, over the 3 dB of the `model_thd` row, with four tries) are in
+(THD 9.1 dB apart at tt, over the 3 dB of the `model_thd` row, with four tries) are in
 `doc/model.rst`, its sweeps in `doc/sweeps.rst`, and the datasheet in
 `doc/datasheet.rst`. The drawn core alone is judged by
 `signoff run signoff/cenra_ota.toml` (DRC, LVS, the planted layout fault, and the
-phase margin of the unity-gain loop on the extracted core, 77473 µm²).
+phase margin of the unity-gain loop on the extracted core, 91121 µm²).
 
 ## Sign-off
 
