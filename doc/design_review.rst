@@ -218,3 +218,42 @@ project. Rows without a fix stay open in ``signoff/pending``.
      - the regulation level is now held in power-down; the ``vbg`` recovery is still
        slow
      - ``wake`` prints ``vbg_settle_us`` at every corner
+
+Review of the output damping branch
+-----------------------------------
+
+The RC branch from ``out`` to vss was reviewed at commit 127cdc4 by reading the
+specification, the plan and the output stage's netlist, and by running scratch decks
+of the schematic core with a loop cut at ``inm`` and input steps, at tt and at every
+crossing of ss and ff with 0.27 and 0.33 V and 0 and 70 C, with 0 to 20 pF on ``out``.
+Those decks load the kit's ``sky130.lib.spice`` models, while the project's benches
+load its combined models through ``signoff sim``. No transient rang with the branch,
+and without it tt with 0.5 pF oscillated by 120 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The branch adds most of its 7.5 pF at the crossing: into 20 pF every corner
+       loses 3 to 6 degrees and 1 to 9 %. On the reviewer's models at ss, 0.27 V,
+       0 C, ``in`` at vdd/2, the unity-gain frequency falls from 2049 to 1866 Hz and the
+       margin from 41.4 to 36.7 degrees. The project's models give 2411 Hz and 57
+       degrees there (extracted, the whole run), and 2633 Hz and 58.1 degrees on the
+       schematic (``signoff sim`` with ``--schematic``, 2026-12-25)
+     - serious
+     - none yet; open. A branch of 3.75 pF through 2.8 Mohm gave back 1.7 degrees and
+       let the light-load loop rise above unity again
+     - ``openloop`` at ss_cold (rows ugf and pm); ``signoff/pending``, rows ugf and
+       review findings
+   * - At ss, 0.33 V, 0 C, ``in`` at 5vdd/6, the ``op`` on the reviewer's models lands
+       at ``out`` = -0.374 V with the kit resistor in the branch, and at the right level
+       with an ideal one or a nodeset
+     - minor
+     - none needed on the project's models, where the same crossing gives 2714 Hz and
+       72.2 degrees worst in the crossings record; ``openloop`` prints ``in_mv`` and the
+       o1 level from each ``op``
+     - crossings record, ``openloop`` at ss 0.33 V 0 C
