@@ -26,13 +26,15 @@ Pins
      - vss to vdd, through the electrode's 100 kOhm
    * - out
      - output
-     - follows ``in`` into 20 pF, parked near vdd/2 in power-down
+     - follows ``in`` into 20 pF at the kit's tt, ss and ff processes, parked near
+       vdd/2 in power-down
    * - pd
      - input
      - power-down when high, held high while vdd ramps
    * - iref
      - input
-     - 10 nA sunk while ``pd`` is low
+     - 10 nA sunk while ``pd`` is low, off while ``pd`` is high (see Operating
+       conditions)
 
 Operating conditions
 --------------------
@@ -42,12 +44,16 @@ Operating conditions
 
    * - Condition
      - Range
+   * - Process
+     - the kit's tt, ss and ff corners
    * - Supply
      - 0.27 to 0.33 V
    * - Temperature
      - 0 to 70 C
    * - Reference current
-     - 10 nA into ``iref``
+     - 10 nA into ``iref`` from a kit NMOS mirror (nfet_01v8_lvt, W/L 10/4 um) whose
+       input current is off while ``pd`` is high, with 2 pF on the pin for the bias
+       loops' margin
    * - Source
      - 100 kOhm electrode
    * - Load
@@ -55,6 +61,19 @@ Operating conditions
 
 The corners are tt (process tt, 0.30 V, 27 C), ss_cold (ss, 0.27 V, 0 C, high
 passives) and ff_hot (ff, 0.33 V, 70 C, low passives).
+
+Every figure assumes the reference sink above, as in every testbench. The wake-up
+depends on it: a sink kept on through power-down wakes the buffer more slowly, and
+misses the wake-up limit at tt, 0 C (note 5 under Results).
+
+At the kit's fs process the bias generator does not reach its operating point. At
+0.27 V, 0 C the ``iref`` pin sits at vdd and ``vbg`` at 12 mV, so every current source
+runs fully on, and no loop margin can be measured. ``out`` then does not follow ``in``
+(137 mV of tracking error at 0.27 V, 0 C, and 14.5 mV at 0.33 V, 70 C). At the kit's
+sf process, 0.33 V, 70 C, the input pair's bias loop (``vbi``) has a phase margin of
+-25.4 deg and is unstable. These runs are in the crossings record, and the bias
+generator's figures at fs are from ``signoff sim records/crossings.toml bias`` on
+2026-12-25.
 
 Results
 -------
@@ -90,7 +109,7 @@ and 5vdd/6.
      - 3.04, 3.52, 2.36 kHz
      - 2.59, 2.41, 1.74 kHz
      - 6.37, 7.44, 4.18 kHz
-     - missed at ss_cold, 5vdd/6
+     - missed at ss_cold, 5vdd/6, and at ss, 0.27 V, 70 C, 5vdd/6 (3)
    * - Phase margin
      - at least 45 deg
      - 64, 63, 75 deg
@@ -120,7 +139,8 @@ and 5vdd/6.
      - 0.87 %
      - 1.25 %
      - 2.74 %
-     - missed at ss_cold and ff_hot
+     - missed at ss_cold and ff_hot, and at the crossings tt 70 C, ss 0.33 V 0 C,
+       ss 0.27 V 70 C and ff 0.27 V 70 C (4)
    * - Input noise, 10 Hz to 1 kHz
      - at most 400 uVrms
      - 33 uVrms
@@ -132,7 +152,7 @@ and 5vdd/6.
      - 609 us
      - 1693 us
      - 74 us
-     - missed at ss_cold
+     - missed at ss_cold (5)
    * - Power
      - at most 140 nW at tt
      - 78.2 nW
@@ -177,17 +197,45 @@ and 5vdd/6.
      - met
 
 (1) ``signoff sim signoff/cenra.toml power --corner ss_cold`` on the same sources,
-since the whole run takes the power bench at tt and ff_hot only.
+since the whole run takes the power bench at tt and ff_hot only. The power-down
+current is read after 10 ms of power-down and is still falling at ss_cold: a scratch
+copy of the bench run on to 100 ms gives 0.20 nA.
+
 (2) The ``model`` bench of the same run: the model gives 0.303 % and
 the transistors 0.868 %; four tries are recorded. The model and its comparison are in
 the model notes.
+
+(3) 1668 Hz, from ``signoff sim signoff/cenra.toml openloop --corner ss_cold --at
+temp=70`` on the same sources.
+
+(4) 1.79 % at tt, 0.30 V, 70 C, 1.84 % at ss, 0.33 V, 0 C, 1.28 % at ss, 0.27 V,
+70 C and 1.46 % at ff, 0.27 V, 70 C, from ``signoff sim records/crossings.toml thd``
+(``signoff/cenra.toml`` with ``--at temp=70`` at ss_cold for ss, 0.27 V, 70 C) on the
+same sources. THD is met at tt, 0 C (0.996 %), tt, 0.33 V (0.94 %) and ff, 0.33 V, 0 C
+(0.58 %).
+
+(5) The bench releases ``pd`` twice, each time 2.9 ms after a supply ramp (see the
+wake curve), and the figure is the slower release, with ``in`` at vdd/6 after the
+second ramp. At ss_cold the wake-up depends on what comes before the release, and
+after running a longer power-down wakes more slowly. With
+``in`` at vdd/6 throughout, a release 3, 50 and 200 ms after the first supply ramp
+took 2715, 1987 and 1137 us, and a release after running and then 3, 50 and 200 ms of
+power-down took 746, 945 and 1386 us. With the reference sink kept on through 50 ms of
+power-down that release took 1915 us at ss_cold and 1023 us at tt, 0 C, against 945
+and 523 us with the sink gated. These are scratch copies of the bench with the
+sequence changed, run by ``signoff sim`` on the extracted core from the same
+sources, 2026-12-25, and the decks are not kept.
 
 At ff_hot the tracking error and the THD are raised by the extraction's junction
 areas, which put the whole diffusion of a net on one device in the input p-well.
 With each device at its own areas the same decks gave 2.23 mV and 0.55 %, in a run
 made before the output's damping branch was added, which left both figures as
-extracted unchanged. Every unmet row, with its analysis and the tries made, is listed
-in ``signoff/pending``.
+extracted unchanged. The THD misses at the three hot crossings are met on the core's
+schematic, which gives 0.56 % at tt, 70 C, 0.75 % at ss, 0.27 V, 70 C and 0.80 % at
+ff, 0.27 V, 70 C. At ss, 0.33 V, 0 C the schematic misses too, at 1.48 %. The
+schematic figures are from the same ``signoff sim`` commands with ``--schematic``,
+2026-12-25. Every unmet row, with its analysis and the tries made, is listed in
+``signoff/pending``.
 
 While the converter's switch is open only its wiring loads ``out``. A 1.4 Mohm
 resistor and 7.5 pF in series from ``out`` to vss, inside the output stage, damp the

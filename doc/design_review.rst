@@ -75,6 +75,11 @@ covers it.
      - serious
      - 1.4 Mohm and 7.5 pF from ``out`` to vss
      - ``sampling``, switch left open, input step; crossings record
+   * - Datasheet conditions wider than the runs: process, THD and unity-gain crossings,
+       the ``iref`` sink, which release the wake-up times, the park drift
+     - minor
+     - each condition named where the figure stands
+     - crossings record; ``signoff sim`` at the crossings; wake runs
 
 Review of the bias change
 -------------------------

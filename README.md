@@ -35,9 +35,15 @@ the buffer stays still with only the converter's wiring on `out` while its switc
 |---|---|---|
 | vdd, vss | supply | 0.27 to 0.33 V, and 0 V |
 | in | input | vss to vdd, through the electrode's 100 kΩ |
-| out | output | follows `in` into 20 pF, parked near vdd/2 in power-down |
+| out | output | follows `in` into 20 pF at the kit's tt, ss and ff processes, parked near vdd/2 in power-down |
 | pd | input | power-down when high, held high while vdd ramps |
-| iref | input | 10 nA sunk while `pd` is low, held near 150 mV at tt |
+| iref | input | 10 nA sunk while `pd` is low and off while it is high, held near 150 mV at tt; every figure assumes a kit NMOS mirror (nfet_01v8_lvt, W/L 10/4 µm) as the sink, gated with `pd`, and the bias loops' margin 2 pF on the pin |
+
+Cenra is specified at the kit's tt, ss and ff processes. At its fs process the bias
+generator does not reach its operating point (the `iref` pin sits at vdd and `vbg` near
+vss) and `out` does not follow `in` (137 mV of error at 0.27 V, 0 C), and at sf,
+0.33 V, 70 C the input pair's bias loop is unstable (-25.4°), as the crossings record
+shows.
 
 ## Results
 
@@ -52,17 +58,17 @@ Where three values are given they are at `in` = vdd/6, vdd/2, 5vdd/6.
 |---|---|---|---|---|---|
 | Tracking error of the closed buffer | ≤ 2000 µV | 640 µV | 874 µV | 12800 µV | missed at ff_hot |
 | Open-loop DC gain | ≥ 66 dB | 46.2, 55.9, 35.6 dB | 34.6, 51.1, 30.4 dB | 39.4, 51.4, 31.5 dB | missed |
-| Unity-gain frequency, 20 pF | ≥ 2 kHz | 3.04, 3.52, 2.36 kHz | 2.59, 2.41, 1.74 kHz | 6.37, 7.44, 4.18 kHz | missed at ss_cold, 5vdd/6 |
+| Unity-gain frequency, 20 pF | ≥ 2 kHz | 3.04, 3.52, 2.36 kHz | 2.59, 2.41, 1.74 kHz | 6.37, 7.44, 4.18 kHz | missed at ss_cold, 5vdd/6, and at ss, 0.27 V, 70 C, 5vdd/6 (1668 Hz) |
 | Phase margin | ≥ 45° | 64, 63, 75° | 68, 57, 63° | 53, 52, 69° | met |
 | Phase margin, common-mode loop | ≥ 45° | 50, 48, 50° | 83, 68, 72° | 56, 54, 58° | met |
 | Phase margin, bias loops, 2 pF on `iref` | ≥ 45° | 51.7° | 80.4° | 82.2° | met |
 | Start-up, tracking error 5 ms after the ramp | ≤ 2000 µV | 16 µV | 124 µV | 843 µV | met |
-| THD, 200 mV p-p at 100 Hz | ≤ 1 % | 0.87 % | 1.25 % | 2.74 % | missed at ss_cold and ff_hot |
+| THD, 200 mV p-p at 100 Hz | ≤ 1 % | 0.87 % | 1.25 % | 2.74 % | missed at ss_cold and ff_hot, and at the crossings tt 70 C, ss 0.33 V 0 C, ss 0.27 V 70 C and ff 0.27 V 70 C |
 | Input noise, 10 Hz to 1 kHz | ≤ 400 µVrms | 33 µVrms | 34 µVrms | 26 µVrms | met |
-| Wake-up to 1 mV | ≤ 1000 µs | 609 µs | 1693 µs | 74 µs | missed at ss_cold |
+| Wake-up to 1 mV | ≤ 1000 µs | 609 µs | 1693 µs | 74 µs | missed at ss_cold; the slower of two releases, at vdd/6 2.9 ms after a second supply ramp, and 746 to 2715 µs at ss_cold in the other sequences that the datasheet lists |
 | Power at 0.3 V, 27 C | ≤ 140 nW | 78.2 nW | | 171.9 nW (printed) | met |
 | Power-down current (stretch) | ≤ 1 nA | 6.3 nA (printed) | | 275 nA | missed |
-| Output park error | | -7.6 mV | -39.0 mV | -4.6 mV | |
+| Output park error after 10 ms of power-down | | -7.6 mV | -39.0 mV, still drifting | -4.6 mV | |
 | Output with the sampling switch open, 10 mV step | ≤ 1000 µV | 0.28 µV | 0.16 µV | 0.06 µV | met (project row) |
 | Model THD against the transistors | within 3 dB at tt | 9.1 dB | | | missed (model 0.303 %, transistors 0.868 %; four tries) |
 | Model unity-gain frequency (project row) | ≥ 2 kHz at tt | 2958 Hz (model) | | | met |
@@ -72,13 +78,19 @@ Where three values are given they are at `in` = vdd/6, vdd/2, 5vdd/6.
 
 The park error at ss_cold is from `signoff sim signoff/cenra.toml power --corner
 ss_cold` on the same sources, since the whole run takes the power bench at tt and
-ff_hot only. The offset sigma and the CMRR mean are the whole run's, over the locked
-30 seeds at tt.
+ff_hot only. At ss_cold the parked output is still drifting when it is read: a
+scratch copy of that bench run on to 100 ms of power-down gives -49.5 mV, with the
+power-down current down from 0.31 to 0.20 nA. The offset sigma and the CMRR mean are
+the whole run's, over the locked 30 seeds at tt.
 
 At ff_hot the tracking error and the THD are raised by the extraction's junction
 areas: the extraction gives the whole diffusion of a net to one of its devices, here
 a dummy in the input p-well, and rerunning the same decks with each device at its own
 areas gives 2.23 mV and 0.55 % (`signoff/pending`, row on extracted junction areas).
+THD also misses at four crossings of the supply and temperature ranges (1.79 % at tt
+70 C, 1.84 % at ss 0.33 V 0 C, 1.28 % at ss 0.27 V 70 C and 1.46 % at ff 0.27 V 70 C,
+`signoff sim` at each); the three hot ones are met on the core's schematic, and ss
+0.33 V 0 C is not.
 The rows still open, with their reasons, best figures and attempts, are in
 `signoff/pending`. The error and noise model and its comparison with the transistors
 (THD 9.1 dB apart at tt, over the 3 dB of the `model_thd` row, with four tries) are in
