@@ -217,8 +217,8 @@ same sources. THD is met at tt, 0 C (0.996 %), tt, 0.33 V (0.94 %) and ff, 0.33 
 (5) The bench releases ``pd`` twice, each time 2.9 ms after a supply ramp (see the
 wake curve), and the figure is the slower release, with ``in`` at vdd/6 after the
 second ramp. At ss_cold the wake-up depends on what comes before the release, and
-after running a longer power-down wakes more slowly. With
-``in`` at vdd/6 throughout, a release 3, 50 and 200 ms after the first supply ramp
+after running a longer power-down wakes more slowly. With ``in`` at vdd/6
+throughout, a release 3, 50 and 200 ms after the first supply ramp
 took 2715, 1987 and 1137 us, and a release after running and then 3, 50 and 200 ms of
 power-down took 746, 945 and 1386 us. With the reference sink kept on through 50 ms of
 power-down that release took 1915 us at ss_cold and 1023 us at tt, 0 C, against 945

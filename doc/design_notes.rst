@@ -250,8 +250,8 @@ With the converter's switch open only its wiring loads ``out``, and the output p
 pair then rings at 20 to 30 kHz. Its damping comes from an RC branch in the output
 stage, 1.4 Mohm of ``res_xhigh_po`` in series with 7.5 pF of MIM from ``out`` to vss.
 At the ring the resistor is the larger part of the branch and loads ``out`` with
-about 0.6 uS, at the 2 to 8 kHz crossing the 20 pF load is the smaller impedance, and
-at dc the branch carries nothing. The ``sampling`` row holds it, and the design
+about 0.6 uS. At the 2 to 8 kHz crossing the branch still adds most of its 7.5 pF to
+the 20 pF load, and at dc it carries nothing. The ``sampling`` row holds it, and the design
 failure note on the light load has the measurements and the other tries. ngspice
 gives those resistors no noise, so the ``noise`` bench leaves them out. The nulling
 resistors' noise reaches the input well below the integrated figure, and from 10 Hz to

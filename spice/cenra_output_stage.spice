@@ -22,11 +22,9 @@ xmp3o out vbo top o2m sky130_fd_pr__pfet_01v8_lvt w=384 l=2 nf=96 ad=111.36 as=1
 xmn3d dio dio vss cmb sky130_fd_pr__nfet_01v8_lvt w=800 l=2 nf=80 ad=232 as=232 pd=1646.4 ps=1646.4
 xmn3o out dio vss cmb sky130_fd_pr__nfet_01v8_lvt w=800 l=2 nf=80 ad=232 as=232 pd=1646.4 ps=1646.4
 
-* output damping, 1.4 Mohm in series with 7.5 pF
-* with only the converter's wiring on out the output pole pair rings at 20 to 30 kHz,
-* where the resistor is the larger part of the branch and loads out with about 0.6 uS.
-* At the 2 to 8 kHz crossing 20 pF of load is the smaller impedance, and at dc the
-* branch carries nothing
+* output damping
+* with only wiring on out the output pole pair rings near 27 kHz, where the resistor
+* loads out. At the unity-gain crossing the branch still adds most of its 7.5 pF
 xrsn out snub vss sky130_fd_pr__res_xhigh_po w=0.35 l=190
 xcsn1 snub vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcsn2 snub vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -94,8 +94,10 @@ worst case found was ss 0.33 V 0 C, ``in`` at vdd/2, 0.1 pF.
 
 Fix: an RC branch of 1.4 Mohm (``res_xhigh_po``) and 7.5 pF (four MIM of 30 by 30 um)
 from ``out`` to vss in the output stage. At the pair's 20 to 30 kHz the resistor is
-the larger part of the branch and damps ``out``, at the 2 to 8 kHz crossing the 20 pF
-load is the smaller impedance, and at dc the branch carries nothing. Every row that
+the larger part of the branch and damps ``out``. At the 2 to 8 kHz crossing the branch
+still adds most of its 7.5 pF to the 20 pF load (the review of the branch measured 3 to
+6 degrees and 1 to 9 % of unity-gain frequency at every corner), and at dc it carries
+nothing. Every row that
 held before still holds (``signoff run signoff/cenra.toml`` on a copy with the branch,
 2026-12-25): phase margin 51.6 deg at ff_hot (57.8 before), ``cmfb`` margin 48.3 deg
 at tt and 54.0 deg at ff_hot (46 and 45.2 before), unity-gain frequency 2358 Hz at

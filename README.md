@@ -37,13 +37,12 @@ the buffer stays still with only the converter's wiring on `out` while its switc
 | in | input | vss to vdd, through the electrode's 100 kΩ |
 | out | output | follows `in` into 20 pF at the kit's tt, ss and ff processes, parked near vdd/2 in power-down |
 | pd | input | power-down when high, held high while vdd ramps |
-| iref | input | 10 nA sunk while `pd` is low and off while it is high, held near 150 mV at tt; every figure assumes a kit NMOS mirror (nfet_01v8_lvt, W/L 10/4 µm) as the sink, gated with `pd`, and the bias loops' margin 2 pF on the pin |
+| iref | input | 10 nA sunk while `pd` is low and off while it is high, held near 150 mV at tt; the sink that the figures assume is in the datasheet's operating conditions |
 
-Cenra is specified at the kit's tt, ss and ff processes. At its fs process the bias
-generator does not reach its operating point (the `iref` pin sits at vdd and `vbg` near
-vss) and `out` does not follow `in` (137 mV of error at 0.27 V, 0 C), and at sf,
-0.33 V, 70 C the input pair's bias loop is unstable (-25.4°), as the crossings record
-shows.
+Cenra is specified at the kit's tt, ss and ff processes. At fs the bias generator does
+not reach its operating point and `out` does not follow `in`, and at sf, 0.33 V, 70 C
+the input pair's bias loop is unstable; the datasheet's operating conditions give the
+figures.
 
 ## Results
 
@@ -65,7 +64,7 @@ Where three values are given they are at `in` = vdd/6, vdd/2, 5vdd/6.
 | Start-up, tracking error 5 ms after the ramp | ≤ 2000 µV | 16 µV | 124 µV | 843 µV | met |
 | THD, 200 mV p-p at 100 Hz | ≤ 1 % | 0.87 % | 1.25 % | 2.74 % | missed at ss_cold and ff_hot, and at the crossings tt 70 C, ss 0.33 V 0 C, ss 0.27 V 70 C and ff 0.27 V 70 C |
 | Input noise, 10 Hz to 1 kHz | ≤ 400 µVrms | 33 µVrms | 34 µVrms | 26 µVrms | met |
-| Wake-up to 1 mV | ≤ 1000 µs | 609 µs | 1693 µs | 74 µs | missed at ss_cold; the slower of two releases, at vdd/6 2.9 ms after a second supply ramp, and 746 to 2715 µs at ss_cold in the other sequences that the datasheet lists |
+| Wake-up to 1 mV | ≤ 1000 µs | 609 µs | 1693 µs | 74 µs | missed at ss_cold; the bench's slower release, and 746 to 2715 µs at ss_cold after other sequences (datasheet, note 5) |
 | Power at 0.3 V, 27 C | ≤ 140 nW | 78.2 nW | | 171.9 nW (printed) | met |
 | Power-down current (stretch) | ≤ 1 nA | 6.3 nA (printed) | | 275 nA | missed |
 | Output park error after 10 ms of power-down | | -7.6 mV | -39.0 mV, still drifting | -4.6 mV | |
