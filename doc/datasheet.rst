@@ -153,6 +153,12 @@ and 5vdd/6.
      - 1693 us
      - 74 us
      - missed at ss_cold (5)
+   * - Wake-up to within 1 mV from a long power-down, ``in`` at vdd/2 (project row)
+     - at most 1000 us
+     - 493 us
+     - 1060 us
+     - 88 us
+     - missed at ss_cold (5)
    * - Power
      - at most 140 nW at tt
      - 78.2 nW
@@ -214,17 +220,26 @@ temp=70`` on the same sources.
 same sources. THD is met at tt, 0 C (0.996 %), tt, 0.33 V (0.94 %) and ff, 0.33 V, 0 C
 (0.58 %).
 
-(5) The bench releases ``pd`` twice, each time 2.9 ms after a supply ramp (see the
-wake curve), and the figure is the slower release, with ``in`` at vdd/6 after the
-second ramp. At ss_cold the wake-up depends on what comes before the release, and
-after running a longer power-down wakes more slowly. With ``in`` at vdd/6
-throughout, a release 3, 50 and 200 ms after the first supply ramp
-took 2715, 1987 and 1137 us, and a release after running and then 3, 50 and 200 ms of
-power-down took 746, 945 and 1386 us. With the reference sink kept on through 50 ms of
-power-down that release took 1915 us at ss_cold and 1023 us at tt, 0 C, against 945
-and 523 us with the sink gated. These are scratch copies of the bench with the
-sequence changed, run by ``signoff sim`` on the extracted core from the same
-sources, 2026-12-25, and the decks are not kept.
+(5) The ``wake`` bench releases ``pd`` twice, each time 2.9 ms after a supply ramp
+(see the wake curve), and the figure is the slower release, with ``in`` at vdd/6 after
+the second ramp. The ``wake_parked`` bench starts from the operating point with ``pd``
+high, which is where a power-down long enough for every parked node to settle leaves
+the macro. It misses at ss_cold, and with ``in`` at vdd/6 it gives 4234 us there, 250
+us at tt and 77 us at ff_hot (``signoff sim signoff/cenra.toml wake_parked --at
+level=0.1666667`` at each corner on the same sources). At ss_cold the output stage
+stays off for about 600 us after release while its bias returns, and the output then
+overshoots and rings. The design failure note on the slow wake from a long power-down
+gives the split and four attempts.
+
+At ss_cold the wake-up also depends on what comes before the release, and after
+running a longer power-down wakes more slowly. With ``in`` at vdd/6 throughout, a
+release 3, 50 and 200 ms after the first supply ramp took 2715, 1987 and 1137 us, and a
+release after running and then 3, 50 and 200 ms of power-down took 746, 945 and
+1386 us. With the reference sink kept on through 50 ms of power-down that release took
+1915 us at ss_cold and 1023 us at tt, 0 C, against 945 and 523 us with the sink gated.
+These are scratch copies of the ``wake`` bench with the sequence changed, run by
+``signoff sim`` on the extracted core from the same sources, 2026-12-25, and the decks
+are not kept.
 
 At ff_hot the tracking error and the THD are raised by the extraction's junction
 areas, which put the whole diffusion of a net on one device in the input p-well.

@@ -262,3 +262,8 @@ and without it tt with 0.5 pF oscillated by 120 mV.
        72.2 degrees worst in the crossings record; ``openloop`` prints ``in_mv`` and the
        o1 level from each ``op``
      - crossings record, ``openloop`` at ss 0.33 V 0 C
+   * - Found after the review: from a long power-down at ss_cold, ``in`` at vdd/2, the
+       branch slows the wake-up from 900 to 1060 us
+     - minor
+     - none kept after four attempts; open
+     - row wake_parked

@@ -64,7 +64,8 @@ Where three values are given they are at `in` = vdd/6, vdd/2, 5vdd/6.
 | Start-up, tracking error 5 ms after the ramp | ≤ 2000 µV | 16 µV | 124 µV | 843 µV | met |
 | THD, 200 mV p-p at 100 Hz | ≤ 1 % | 0.87 % | 1.25 % | 2.74 % | missed at ss_cold and ff_hot, and at the crossings tt 70 C, ss 0.33 V 0 C, ss 0.27 V 70 C and ff 0.27 V 70 C |
 | Input noise, 10 Hz to 1 kHz | ≤ 400 µVrms | 33 µVrms | 34 µVrms | 26 µVrms | met |
-| Wake-up to 1 mV | ≤ 1000 µs | 609 µs | 1693 µs | 74 µs | missed at ss_cold; the bench's slower release, and 746 to 2715 µs at ss_cold after other sequences (datasheet, note 5) |
+| Wake-up to 1 mV | ≤ 1000 µs | 609 µs | 1693 µs | 74 µs | missed at ss_cold, and 4234 µs there at vdd/6 from a long power-down (`signoff sim signoff/cenra.toml wake_parked --corner ss_cold --at level=0.1666667`, datasheet, note 5) |
+| Wake-up to 1 mV from a long power-down, `in` at vdd/2 | ≤ 1000 µs | 493 µs | 1060 µs | 88 µs | missed at ss_cold (project row) |
 | Power at 0.3 V, 27 C | ≤ 140 nW | 78.2 nW | | 171.9 nW (printed) | met |
 | Power-down current (stretch) | ≤ 1 nA | 6.3 nA (printed) | | 275 nA | missed |
 | Output park error after 10 ms of power-down | | -7.6 mV | -39.0 mV, still drifting | -4.6 mV | |
