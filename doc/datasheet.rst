@@ -226,10 +226,8 @@ the second ramp. The ``wake_parked`` bench starts from the operating point with 
 high, which is where a power-down long enough for every parked node to settle leaves
 the macro. It misses at ss_cold, and with ``in`` at vdd/6 it gives 4234 us there, 250
 us at tt and 77 us at ff_hot (``signoff sim signoff/cenra.toml wake_parked --at
-level=0.1666667`` at each corner on the same sources). At ss_cold the output stage
-stays off for about 600 us after release while its bias returns, and the output then
-overshoots and rings. The design failure note on the slow wake from a long power-down
-gives the split and four attempts.
+level=0.1666667`` at each corner on the same sources). The design failure note on the
+slow wake from a long power-down gives the cause and the attempts.
 
 At ss_cold the wake-up also depends on what comes before the release, and after
 running a longer power-down wakes more slowly. With ``in`` at vdd/6 throughout, a

@@ -294,11 +294,9 @@ PMOS switched in by ``pd``: the park error is -7.6 mV at tt and -4.6 mV at ff_ho
 (extracted) and -39.0 mV at ss_cold (``signoff sim signoff/cenra.toml power --corner
 ss_cold``, extracted), where it is still drifting after 10 ms.
 
-``vbo`` is left free as well. After a long power-down at ss_cold it has leaked up to
-206 mV (9 mV running), and with ``cmb`` held at vss the output stage stays off for
-about 600 us after release. The wake-up from a long power-down (``wake_parked``) then
-misses at ss_cold, 1060 us with ``in`` at vdd/2, as the design failure note on the slow
-wake from a long power-down describes.
+``vbo`` is left free as well, and after a long power-down at ss_cold it has leaked far
+from its running level. The wake-up from a long power-down then misses there, as the
+design failure note on the slow wake from a long power-down describes.
 
 The power-down current at ff_hot is 275 nA (extracted), almost all of it the output
 stage's current cap at VSG = 0. An lvt PMOS cannot be turned off at ff_hot (2.0 nA a
